@@ -13,6 +13,8 @@ SAMPLES_PER_PERIOD = 256
 MINIMUM_SAMPLES_PER_PERIOD = 20
 HARMONICS = range(2, 10)
 HALF_POWER_DB = 10 * math.log10(2)
+REFERENCE_SECONDS = 1.0
+MINIMUM_REFERENCE_SAMPLES = 5
 
 
 class MeasurementError(ValueError):
@@ -36,6 +38,11 @@ class Band(NamedTuple):
 class Margins(NamedTuple):
     unity_gain_frequency: float
     phase_margin: float
+
+
+class Settling(NamedTuple):
+    settle_time: float
+    final_offset: float
 
 
 # input checks
@@ -301,6 +308,155 @@ def first_crossing(time, waveform, fraction, final=None):
     return float(time[index - 1] + step * (time[index] - time[index - 1]))
 
 
+# settling
+
+def _inside_record(time, instant, name):
+    # a NaN fails both comparisons, so it is refused here too
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(
+            f"{name} {instant:.6g} s lies outside the record {time[0]:.6g} to {time[-1]:.6g} s")
+
+
+def settling_time(time, deviation, window, start):
+    """Time after start from which |deviation| stays within the window through the last sample.
+
+    The deviation is interpolated linearly, also at start itself, and samples
+    before start are ignored. The last entry into the window is taken on the
+    side of the last excursion.
+    """
+    time = _samples(time, "time")
+    deviation = _samples(deviation, "deviation")
+    _same_length(time, deviation)
+    _strictly_increasing(time, "time")
+    window = _positive(window, "window")
+    start = float(start)
+    _inside_record(time, start, "start")
+    if abs(deviation[-1]) > window:
+        raise MeasurementError(
+            f"deviation is {1e3 * deviation[-1]:.4g} mV at the last sample, "
+            f"outside the {1e3 * window:.4g} mV window")
+
+    after = time > start
+    positions = np.concatenate(([start], time[after]))
+    levels = np.concatenate(([np.interp(start, time, deviation)], deviation[after]))
+    outside = np.flatnonzero(np.abs(levels) > window)
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    edge = math.copysign(window, levels[index])
+    fraction = (levels[index] - edge) / (levels[index] - levels[index + 1])
+    return float(positions[index] + fraction * (positions[index + 1] - positions[index]) - start)
+
+
+def _within_rails(time, vectors, supply, margin):
+    for index, vector in enumerate(vectors, start=1):
+        above = vector - supply > margin
+        below = vector < -margin
+        outside = np.flatnonzero(above | below)
+        if outside.size == 0:
+            continue
+        sample = outside[0]
+        if above[sample]:
+            raise MeasurementError(
+                f"vector {index} is {vector[sample] - supply[sample]:.4g} V above VDD "
+                f"at {time[sample]:.6g} s")
+        raise MeasurementError(
+            f"vector {index} is {-vector[sample]:.4g} V below 0 V at {time[sample]:.6g} s")
+
+
+def power_on_settling(time, out, supply, nodes, ramp, stop, window, margin):
+    """Settling of OUT on VDD/2 after the supply ramp, and OUT - VDD/2 at the last sample.
+
+    Every vector (OUT, VDD, then the nodes) must stay within margin of the
+    rails at every sample. Vectors are counted from 1 in that order.
+    """
+    time = _samples(time, "time")
+    out = _samples(out, "OUT")
+    supply = _samples(supply, "VDD")
+    nodes = [_samples(node, f"vector {index}") for index, node in enumerate(nodes, start=3)]
+    _same_length(time, out, supply, *nodes)
+    _strictly_increasing(time, "time")
+    stop = _positive(stop, "stop")
+    margin = _positive(margin, "margin")
+    ramp = float(ramp)
+    _inside_record(time, ramp, "ramp end")
+
+    # an aborted transient still leaves the part it got through in the file
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"record ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
+    _within_rails(time, [out, supply, *nodes], supply, margin)
+
+    deviation = out - supply / 2
+    return Settling(settle_time=settling_time(time, deviation, window, ramp),
+                    final_offset=float(deviation[-1]))
+
+
+def _time_average(time, values, start, stop):
+    # weighted by time, because ngspice's steps are uneven
+    positions = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    levels = np.interp(positions, time, values)
+    return float(np.sum(np.diff(positions) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def recovery_time(time, out, supply, start, end, window):
+    """Time after end from which OUT - VDD/2 stays within the window of its level before start.
+
+    The level is the time average over the REFERENCE_SECONDS before start.
+    """
+    time = _samples(time, "time")
+    out = _samples(out, "OUT")
+    supply = _samples(supply, "VDD")
+    _same_length(time, out, supply)
+    _strictly_increasing(time, "time")
+    start, end = float(start), float(end)
+    if not start < end:
+        raise MeasurementError(f"end {end:.6g} s is not after start {start:.6g} s")
+    _inside_record(time, end, "end")
+
+    # reference level
+    earliest = start - REFERENCE_SECONDS
+    if earliest < time[0] - 1e-9 * REFERENCE_SECONDS:
+        raise MeasurementError(
+            f"record starts at {time[0]:.6g} s, less than {REFERENCE_SECONDS:g} s before "
+            f"the start {start:.6g} s")
+    earliest = max(earliest, time[0])
+    inside = (time >= earliest) & (time <= start)
+    if np.count_nonzero(inside) < MINIMUM_REFERENCE_SAMPLES:
+        raise MeasurementError(
+            f"only {np.count_nonzero(inside)} samples in the {REFERENCE_SECONDS:g} s before the "
+            f"start, need at least {MINIMUM_REFERENCE_SAMPLES}")
+    deviation = out - supply / 2
+    reference = _time_average(time, deviation, earliest, start)
+
+    return settling_time(time, deviation - reference, window, end)
+
+
+# mismatch sample
+
+class Sample(NamedTuple):
+    gain_db: float
+    out_dc: float
+    passed: bool
+
+
+def mismatch_sample(time, out, reference, supply, frequency, periods,
+                    gain_db=40.0, gain_tolerance_db=1.0, dc_window=0.06):
+    """Gain at the tone, OUT's DC against VDD/2 over the same last periods, and pass or fail.
+
+    The sample passes when the gain lies within gain_tolerance_db of gain_db
+    and |OUT - VDD/2| is at most dc_window.
+    """
+    result = tone(time, out, reference, frequency, periods)
+    time = _samples(time, "time")
+    supply = _samples(supply, "VDD")
+    _same_length(time, supply)
+    stop = float(time[-1])
+    start = stop - int(periods) / float(frequency)
+    out_dc = _time_average(time, _samples(out, "OUT") - supply / 2, start, stop)
+    passed = abs(result.gain_db - gain_db) <= gain_tolerance_db and abs(out_dc) <= dc_window
+    return Sample(gain_db=result.gain_db, out_dc=out_dc, passed=passed)
+
+
 # ngspice wrdata files
 
 def _is_number(text):
@@ -442,6 +598,15 @@ def _run_tone(options):
             ("out_pp_mv", 1e3 * result.peak_to_peak)]
 
 
+def _run_mismatch(options):
+    time, vectors = read_wrdata(options.file, ["out", "reference", "vdd"])
+    _real(vectors, options.file)
+    result = mismatch_sample(time, vectors["out"], vectors["reference"], vectors["vdd"],
+                             options.frequency, options.periods)
+    return [("gain_db", result.gain_db), ("out_dc_mv", 1e3 * result.out_dc),
+            ("pass", 1.0 if result.passed else 0.0)]
+
+
 def _run_band(options):
     if options.input:
         frequency, vectors = read_wrdata(options.file, ["out", "input"])
@@ -473,16 +638,23 @@ def _run_loop(options):
     return [(f"{phase_name}_deg", result.phase_margin), (frequency_name, result.unity_gain_frequency)]
 
 
-def _run_sag(options):
-    path = Path(options.file)
+def _paired_vector_count(path, minimum, description):
+    # real vectors with the scale before each, so two columns a vector
+    path = Path(path)
     try:
         line = next((line for line in path.read_text().splitlines() if line.strip()), "")
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
     columns = len(line.split())
-    if columns < 6 or columns % 2:
-        raise MeasurementError(f"{path}: {columns} columns are not a chain of real node voltages")
-    names = [f"node{index}" for index in range(columns // 2)]
+    if columns < 2 * minimum or columns % 2:
+        raise MeasurementError(f"{path}: {columns} columns are not {description}")
+    return columns // 2
+
+
+def _run_sag(options):
+    path = Path(options.file)
+    count = _paired_vector_count(path, 3, "a chain of real node voltages")
+    names = [f"node{index}" for index in range(count)]
     _, vectors = read_wrdata(path, names)
     _real(vectors, path)
     voltages = [vectors[name][-1] for name in names]
@@ -493,6 +665,24 @@ def _run_startup(options):
     time, vectors = read_wrdata(options.file, ["waveform"])
     _real(vectors, options.file)
     return [(options.name, 1e3 * first_crossing(time, vectors["waveform"], options.fraction))]
+
+
+def _run_settle(options):
+    count = _paired_vector_count(options.file, 2, "OUT, VDD and further real node voltages")
+    names = ["out", "vdd"] + [f"node{index}" for index in range(3, count + 1)]
+    time, vectors = read_wrdata(options.file, names)
+    _real(vectors, options.file)
+    result = power_on_settling(time, vectors["out"], vectors["vdd"],
+                               [vectors[name] for name in names[2:]],
+                               options.ramp, options.stop, options.window, options.margin)
+    return [("settle_s", result.settle_time), ("out_end_mv", 1e3 * result.final_offset)]
+
+
+def _run_recover(options):
+    time, vectors = read_wrdata(options.file, ["out", "vdd"])
+    _real(vectors, options.file)
+    return [(options.name, recovery_time(time, vectors["out"], vectors["vdd"],
+                                         options.start, options.end, options.window))]
 
 
 # ngspice falls back to a short transient when Newton steps, gmin stepping and source stepping all
@@ -521,6 +711,12 @@ def _run_op(options):
     return []
 
 
+def _tone_arguments(command):
+    command.add_argument("file")
+    command.add_argument("--frequency", type=float, required=True, help="tone frequency in Hz")
+    command.add_argument("--periods", type=int, required=True, help="whole periods analysed")
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         description="Figures from ngspice wrdata files, printed as 'name = value'.")
@@ -530,10 +726,17 @@ def _parser():
         "tone", help="tone gain, THD and output swing from a transient run",
         description="FILE holds 'wrdata FILE v(out) v(ref)' from a transient run. "
                     "Prints gain_db, thd_pct and out_pp_mv over the last whole periods.")
-    command.add_argument("file")
-    command.add_argument("--frequency", type=float, required=True, help="tone frequency in Hz")
-    command.add_argument("--periods", type=int, required=True, help="whole periods analysed")
+    _tone_arguments(command)
     command.set_defaults(command=_run_tone)
+
+    command = commands.add_parser(
+        "mismatch", help="one mismatch sample: tone gain, OUT's DC and pass",
+        description="FILE holds 'wrdata FILE v(out) v(ref) v(vdd)' from a transient run. Prints "
+                    "gain_db at the tone and out_dc_mv, the mean of OUT - VDD/2, over the last "
+                    "whole periods, and pass = 1 when the gain is within 1 dB of 40 dB and "
+                    "|out_dc_mv| is at most 60, else pass = 0.")
+    _tone_arguments(command)
+    command.set_defaults(command=_run_mismatch)
 
     command = commands.add_parser(
         "band", help="midband gain and -3 dB corners from an AC run",
@@ -585,6 +788,35 @@ def _parser():
     command.add_argument("--fraction", type=float, default=0.9)
     command.add_argument("--name", type=_figure_name, default="t90_ms")
     command.set_defaults(command=_run_startup)
+
+    command = commands.add_parser(
+        "settle", help="settling of OUT on VDD/2 after the supply ramp",
+        description="FILE holds 'wrdata FILE v(out) v(vdd) v(n3) ...' from a transient run. Prints "
+                    "settle_s, the time after the ramp from which |OUT - VDD/2| stays within the "
+                    "window, and out_end_mv, OUT - VDD/2 at the last sample. Fails if the record "
+                    "ends before --stop, or if any vector (OUT is 1, VDD 2) leaves the rails by "
+                    "more than the margin.")
+    command.add_argument("file")
+    command.add_argument("--ramp", type=float, required=True, metavar="S",
+                         help="end of the supply ramp in s")
+    command.add_argument("--stop", type=float, required=True, metavar="S",
+                         help="intended end of the record in s")
+    command.add_argument("--window", type=float, default=0.06, metavar="V")
+    command.add_argument("--margin", type=float, default=0.1, metavar="V")
+    command.set_defaults(command=_run_settle)
+
+    command = commands.add_parser(
+        "recover", help="recovery of OUT after a bridge step",
+        description="FILE holds 'wrdata FILE v(out) v(vdd)' from a transient run with a bridge "
+                    "step from --start to --end. Prints NAME, the time after --end from which "
+                    "OUT - VDD/2 stays within the window of its mean over the second before "
+                    "--start.")
+    command.add_argument("file")
+    command.add_argument("--start", type=float, required=True, metavar="S")
+    command.add_argument("--end", type=float, required=True, metavar="S")
+    command.add_argument("--window", type=float, default=0.06, metavar="V")
+    command.add_argument("--name", type=_figure_name, default="recover_s")
+    command.set_defaults(command=_run_recover)
     return parser
 
 

@@ -451,6 +451,283 @@ def test_first_crossing_raises_when_never_reached_or_nan():
         measure.first_crossing(time[::-1], time, 0.9)
 
 
+# settling time
+
+def test_settling_time_interpolates_the_signed_deviation():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.settling_time(time, [0.0, 0.1, -0.02, 0.0], 0.06, 0.0) == pytest.approx(4 / 3)
+    assert measure.settling_time(time, [0.0, -0.1, 0.02, 0.0], 0.06, 0.0) == pytest.approx(4 / 3)
+
+
+def test_settling_time_counts_from_start_and_ignores_earlier_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    deviation = [0.2, 0.1, 0.0, 0.0]
+    assert measure.settling_time(time, deviation, 0.06, 0.0) == pytest.approx(1.4)
+    assert measure.settling_time(time, deviation, 0.06, 0.5) == pytest.approx(0.9)
+    assert measure.settling_time(time, deviation, 0.06, 1.2) == pytest.approx(0.2)
+    assert measure.settling_time(time, deviation, 0.06, 1.5) == 0.0
+
+
+@pytest.mark.parametrize("start", [-0.1, 3.1, float("nan")])
+def test_settling_time_refuses_a_start_outside_the_record(start):
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.settling_time([0.0, 1.0, 2.0, 3.0], [0.2, 0.1, 0.0, 0.0], 0.06, start)
+
+
+# power-on settling
+
+RAMP = 1e-3
+STOP = 20e-3
+TAU = 2e-3
+SUPPLY = 1.8
+WINDOW = 0.06
+OFFSET = 0.02
+
+
+def power_on_record(deviation, count=4000, seed=5):
+    """OUT stays at 0 V during a 1 ms ramp of VDD and then follows VDD/2 + deviation(t - RAMP).
+
+    VDD droops by up to 100 mV after the ramp, so a settling figure taken against the
+    nominal supply is off by far more than the tolerances below.
+    """
+    rng = np.random.default_rng(seed)
+    step = (STOP - RAMP) / count
+    tail = RAMP + step * (np.arange(1, count + 1) + rng.uniform(-0.4, 0.4, count))
+    tail[-1] = STOP
+    time = np.concatenate((np.linspace(0, RAMP, 51), tail))
+    after = np.clip((time - RAMP) / 1e-3, 0, None)
+    supply = SUPPLY * np.minimum(time / RAMP, 1) - 0.1 * after * np.exp(1 - after)
+    out = np.where(time < RAMP, 0.0, supply / 2 + deviation(time - RAMP))
+    return time, out, supply
+
+
+def decay(sign, offset=OFFSET):
+    return lambda elapsed: sign * (offset + 0.2 * np.exp(-elapsed / TAU))
+
+
+def triangle(elapsed, centre, width, peak):
+    return peak * np.clip(1 - np.abs(elapsed - centre) / width, 0, None)
+
+
+def settle(time, out, supply, nodes=(), stop=STOP, margin=0.1):
+    return measure.power_on_settling(time, out, supply, nodes, RAMP, stop, WINDOW, margin)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_an_exponential_after_the_ramp(sign):
+    time, out, supply = power_on_record(decay(sign))
+    result = settle(time, out, supply)
+    assert result.settle_time == pytest.approx(TAU * math.log(0.2 / (WINDOW - OFFSET)), rel=1e-5)
+    assert result.final_offset == pytest.approx(
+        sign * (OFFSET + 0.2 * math.exp(-(STOP - RAMP) / TAU)), rel=1e-9)
+
+
+def test_settling_ignores_the_ramp():
+    time, out, supply = power_on_record(lambda elapsed: OFFSET + 0 * elapsed)
+    assert abs(out[time < RAMP] - supply[time < RAMP] / 2).max() > 0.8
+    assert settle(time, out, supply).settle_time == 0.0
+
+
+@pytest.mark.parametrize("peaks", [(0.1, -0.15), (-0.15, 0.1)])
+def test_settling_takes_the_last_entry_into_the_window(peaks):
+    early, late = peaks
+    centres, width = (6e-3, 13e-3), 0.5e-3
+
+    def excursions(elapsed):
+        return (decay(1)(elapsed) + triangle(elapsed, centres[0], width, early)
+                + triangle(elapsed, centres[1], width, late))
+    time, out, supply = power_on_record(excursions)
+    edge = math.copysign(WINDOW, late)
+    expected = brentq(lambda elapsed: excursions(elapsed) - edge, centres[1], centres[1] + width,
+                      xtol=1e-15, rtol=1e-12)
+    assert settle(time, out, supply).settle_time == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, settles", [(0.05, True), (-0.05, True),
+                                             (0.07, False), (-0.07, False)])
+def test_settling_needs_the_record_to_end_inside_the_window(offset, settles):
+    time, out, supply = power_on_record(decay(1, offset))
+    if settles:
+        assert settle(time, out, supply).final_offset == pytest.approx(offset, abs=1e-4)
+    else:
+        with pytest.raises(MeasurementError, match="outside the 60 mV window"):
+            settle(time, out, supply)
+
+
+def test_settling_refuses_a_record_that_ends_before_stop():
+    time, out, supply = power_on_record(decay(1))
+    settle(time, out, supply, stop=STOP * (1 + 1e-7))
+    with pytest.raises(MeasurementError, match="before the stop time"):
+        settle(time, out, supply, stop=STOP * (1 + 1e-5))
+    with pytest.raises(MeasurementError, match="before the stop time"):
+        settle(time[:-100], out[:-100], supply[:-100])
+
+
+@pytest.mark.parametrize("position", [25, 2000])
+@pytest.mark.parametrize("side, excess, passes", [("above", 0.15, False), ("below", 0.15, False),
+                                                  ("above", 0.05, True), ("below", 0.05, True)])
+def test_settling_keeps_every_node_inside_the_rails(position, side, excess, passes):
+    time, out, supply = power_on_record(decay(1))
+    nodes = [0.3 * supply, 0.7 * supply]
+    nodes[1][position] = supply[position] + excess if side == "above" else -excess
+    if passes:
+        settle(time, out, supply, nodes)
+    else:
+        message = f"vector 4 is {excess:.4g} V {side} .* at {time[position]:.6g} s"
+        with pytest.raises(MeasurementError, match=message):
+            settle(time, out, supply, nodes)
+
+
+def test_settling_checks_out_against_the_rails():
+    time, out, supply = power_on_record(decay(1))
+    out[-10] = supply[-10] + 0.15
+    with pytest.raises(MeasurementError, match="vector 1 is"):
+        settle(time, out, supply)
+
+
+# recovery after a bridge step
+
+STEP_START = 1.5
+STEP_END = 2.0
+RECORD_END = 3.0
+LEVEL = 0.1
+RECOVERY_TAU = 0.05
+
+
+def bridge_record(artefact, time=None, tau=RECOVERY_TAU):
+    """OUT - VDD/2 is 0.3 V early on, LEVEL through the second before STEP_START, and after
+    STEP_END returns to LEVEL as artefact * exp(-t / tau). VDD carries a 20 mV ripple.
+
+    Like ngspice at the corners of a PWL source, the record has samples on the step edges,
+    with the level before the step at STEP_START and the level after it at STEP_END.
+    """
+    if time is None:
+        rng = np.random.default_rng(11)
+        count = 6000
+        time = RECORD_END * (np.arange(count + 1) + rng.uniform(-0.4, 0.4, count + 1)) / count
+        time[0], time[-1] = 0.0, RECORD_END
+        time = np.union1d(time, [0.25, STEP_START, STEP_END])
+    supply = SUPPLY + 0.02 * np.sin(2 * math.pi * 3 * time)
+    deviation = np.select([time < 0.25, time <= STEP_START, time < STEP_END],
+                          [0.3, LEVEL, LEVEL + 0.4],
+                          LEVEL + artefact * np.exp(-(time - STEP_END) / tau))
+    return time, supply / 2 + deviation, supply
+
+
+def recover(time, out, supply, start=STEP_START, end=STEP_END):
+    return measure.recovery_time(time, out, supply, start, end, WINDOW)
+
+
+@pytest.mark.parametrize("artefact", [0.3, -0.3])
+def test_recovery_after_a_bridge_step(artefact):
+    time, out, supply = bridge_record(artefact)
+    expected = RECOVERY_TAU * math.log(abs(artefact) / WINDOW)
+    assert recover(time, out, supply) == pytest.approx(expected, rel=1e-4)
+
+
+def test_recovery_is_zero_when_out_stays_in_the_window():
+    time, out, supply = bridge_record(0.05)
+    assert recover(time, out, supply) == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    ("reversed", "not after start"),
+    ("equal", "not after start"),
+    ("late_end", "outside the record"),
+    ("early_start", "less than 1 s before"),
+    ("sparse", "only 4 samples"),
+    ("unsettled", "outside the 60 mV window"),
+])
+def test_recovery_refuses_bad_records(change, message):
+    time, out, supply = bridge_record(0.3)
+    start, end = STEP_START, STEP_END
+    if change == "reversed":
+        start, end = STEP_END, STEP_START
+    elif change == "equal":
+        end = start
+    elif change == "late_end":
+        end = RECORD_END + 0.1
+    elif change == "early_start":
+        start = 0.8
+    elif change == "sparse":
+        coarse = np.concatenate(([0.0, 0.3, 0.6, 0.9, 1.2], np.linspace(STEP_START, RECORD_END, 1501)))
+        time, out, supply = bridge_record(0.3, time=coarse)
+    elif change == "unsettled":
+        time, out, supply = bridge_record(0.3, tau=5.0)
+    with pytest.raises(MeasurementError, match=message):
+        recover(time, out, supply, start, end)
+
+
+# mismatch sample: a tone whose gain and OUT DC are known
+
+MISMATCH_SUPPLY = 0.65
+
+
+def mismatch_record(gain=100.0, offset=0.02, ripple=0.0, periods=6, points_per_period=400):
+    time, _, reference = tone_record(periods, points_per_period)
+    supply = MISMATCH_SUPPLY + ripple * np.sin(2 * OMEGA * time)
+    out = supply / 2 + offset + gain * reference
+    return time, out, reference, supply
+
+
+@pytest.mark.parametrize("gain, offset", [(100.0, 0.02), (100.0, -0.02), (10 ** (39.2 / 20), 0.05)])
+def test_mismatch_sample_gain_and_dc(gain, offset):
+    time, out, reference, supply = mismatch_record(gain, offset, ripple=0.01)
+    result = measure.mismatch_sample(time, out, reference, supply, TONE_HZ, 4)
+    assert result.gain_db == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert result.out_dc == pytest.approx(offset, abs=2e-5)
+    assert result.passed
+
+
+@pytest.mark.parametrize("gain, offset", [
+    (10 ** (38.9 / 20), 0.0),     # gain 1.1 dB low
+    (10 ** (41.1 / 20), 0.0),     # gain 1.1 dB high
+    (100.0, 0.061),               # OUT above the window
+    (100.0, -0.061),              # OUT below it
+    (50.0, 0.0),                  # a factor of 2 in gain
+])
+def test_mismatch_sample_fails_outside_the_limits(gain, offset):
+    time, out, reference, supply = mismatch_record(gain, offset)
+    assert not measure.mismatch_sample(time, out, reference, supply, TONE_HZ, 4).passed
+
+
+def test_mismatch_dc_is_read_over_the_last_periods_only():
+    time, out, reference, supply = mismatch_record(offset=0.0)
+    out = out + np.where(time < 1.5 / TONE_HZ, 0.3, 0.01)
+    result = measure.mismatch_sample(time, out, reference, supply, TONE_HZ, 4)
+    assert result.out_dc == pytest.approx(0.01, abs=2e-5)
+
+
+def test_mismatch_command_prints_three_figures(tmp_path):
+    time, out, reference, supply = mismatch_record(offset=-0.03)
+    path = write_columns(tmp_path / "tone.dat", time, out, time, reference, time, supply)
+    result = run_command("mismatch", path, "--frequency", TONE_HZ, "--periods", 4)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert names(result.stdout) == ["gain_db", "out_dc_mv", "pass"]
+    assert printed["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    assert printed["out_dc_mv"] == pytest.approx(-30.0, abs=0.02)
+    assert printed["pass"] == 1
+
+
+@pytest.mark.parametrize("change", ["missing", "two_vectors", "garbled", "short"])
+def test_mismatch_command_refuses_bad_files(tmp_path, change):
+    time, out, reference, supply = mismatch_record()
+    path = tmp_path / "tone.dat"
+    if change == "two_vectors":
+        write_columns(path, time, out, time, reference)
+    elif change == "garbled":
+        write_columns(path, time, out, time, reference, time, supply)
+        path.write_text(path.read_text() + " 0.5 oops 0.5 0.1 0.5 0.65\n")
+    elif change == "short":
+        keep = time < 2 / TONE_HZ
+        write_columns(path, time[keep], out[keep], time[keep], reference[keep], time[keep], supply[keep])
+    result = run_command("mismatch", path, "--frequency", TONE_HZ, "--periods", 4)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure mismatch:")
+
+
 # wrdata reader on ngspice output (tests/cases/wrdata_layout.sp)
 
 def test_read_wrdata_transient_vectors():
@@ -586,6 +863,41 @@ def test_command_startup(tmp_path):
     assert figures(result.stdout)["t90_ms"] == pytest.approx(2 * math.log(10), rel=1e-4)
 
 
+def test_command_settle(tmp_path):
+    time, out, supply = power_on_record(decay(-1))
+    path = write_columns(tmp_path / "settle.txt", time, out, time, supply, time, 0.4 * supply)
+    result = run_command("settle", path, "--ramp", RAMP, "--stop", STOP)
+    assert result.returncode == 0, result.stderr
+    assert names(result.stdout) == ["settle_s", "out_end_mv"]
+    values = figures(result.stdout)
+    assert values["settle_s"] == pytest.approx(TAU * math.log(0.2 / (WINDOW - OFFSET)), rel=2e-5)
+    assert values["out_end_mv"] == pytest.approx(-1e3 * OFFSET, rel=1e-3)
+
+
+def test_command_settle_refuses_a_single_vector(tmp_path):
+    time, out, _ = power_on_record(decay(1))
+    result = run_command("settle", write_columns(tmp_path / "out.txt", time, out),
+                         "--ramp", RAMP, "--stop", STOP)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure settle: ")
+
+
+def test_command_recover(tmp_path):
+    time, out, supply = bridge_record(-0.3)
+    path = write_columns(tmp_path / "recover.txt", time, out, time, supply)
+    expected = RECOVERY_TAU * math.log(0.3 / WINDOW)
+    result = run_command("recover", path, "--start", STEP_START, "--end", STEP_END)
+    assert result.returncode == 0, result.stderr
+    assert names(result.stdout) == ["recover_s"]
+    assert figures(result.stdout)["recover_s"] == pytest.approx(expected, rel=1e-4)
+
+    result = run_command("recover", path, "--start", STEP_START, "--end", STEP_END,
+                         "--name", "bridge_recover_s")
+    assert result.returncode == 0, result.stderr
+    assert names(result.stdout) == ["bridge_recover_s"]
+
+
 @pytest.mark.parametrize("command", [
     ["tone", "{garbled}", "--frequency", "20", "--periods", "4"],
     ["tone", "{nan}", "--frequency", "20", "--periods", "4"],
@@ -597,6 +909,11 @@ def test_command_startup(tmp_path):
     ["startup", "{nan}"],
     ["loop", "{garbled}", "{garbled}", "--prefix", "bad name"],
     ["tone", "{garbled}"],
+    ["settle", "{garbled}", "--ramp", "0.5", "--stop", "3"],
+    ["settle", "{nan}", "--ramp", "0.5", "--stop", "3"],
+    ["settle", "{absent}", "--ramp", "0.5", "--stop", "3"],
+    ["recover", "{garbled}", "--start", "1", "--end", "2"],
+    ["recover", "{absent}", "--start", "1", "--end", "2"],
 ])
 def test_command_fails_on_garbage(tmp_path, command):
     garbled = tmp_path / "garbled.txt"
