@@ -47,10 +47,7 @@ gmin-check: setup
 	-signoff sim $(CONFIG) ac --corner fast_hot
 	-signoff sim build/ember_bridge_gmin16.toml ac --corner fast_hot
 
-# power-up with a static bridge offset, recorded in doc/design_review.rst (case I1); it has no row
-# until the power-on settling path exists
+# power-up from a 1 ms ramp with a static bridge offset of -10 and +10 mV, 0 and 70 C (row
+# power_on_settling), at one corner
 powerup: setup
-	mkdir -p build
-	cp $(CONFIG) build/ember_bridge_powerup.toml
-	printf '\n[[bench]]\nname = "powerup"\ndeck = "benches/powerup.sp"\n' >> build/ember_bridge_powerup.toml
-	-signoff sim build/ember_bridge_powerup.toml powerup --corner tt
+	signoff sim $(CONFIG) powerup --corner $(CORNER) $(AT)

@@ -10,16 +10,28 @@ rarm4 bni 0 10k
 vsigp brp bpi dc 0 ac 0.5
 vsign brn bni dc 0 ac 0.5 180
 
+.include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+
+* the INN stack alone, swept with OUT from rail to rail against a VREF source of its own
+vstkref stkref 0 {vdd/2}
+vstkin stkin 0 {vdd/2}
+vstkout stkout 0 {vdd/2}
+xstk stkin stkout stkref stkout 0 ember_fb_stack
 
 * start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
 * Newton and gmin steps, and the post refuses a point that only ngspice's transient op found
-.nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2}
+.nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2} v(xfe.xota.xservo.state)={vdd/2}
 
 .control
 op
+let supply = v(vdd)
+set supply = "$&supply"
+let sweep_step = v(vdd)/10
+set sweep_step = "$&sweep_step"
 let vin_low = v(inp) - (v(inp) gt v(inn))*(v(inp) - v(inn))
 let vsb_mv = 1000*(v(xfe.xota.xcore.s) - vin_low)
 let vg_mv = 1000*v(xfe.xota.vg)
@@ -32,77 +44,42 @@ echo "out_dc_mv = $&out_dc_mv"
 
 * largest DC drop along each feedback stack, against the straight line between its ends
 let sag_p = 0
-let dev = abs(v(xfe.xfb.xstackp.n1) - v(inp) - (v(vref) - v(inp))*1/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n2) - v(inp) - (v(vref) - v(inp))*2/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n3) - v(inp) - (v(vref) - v(inp))*3/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n4) - v(inp) - (v(vref) - v(inp))*4/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n5) - v(inp) - (v(vref) - v(inp))*5/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n6) - v(inp) - (v(vref) - v(inp))*6/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n7) - v(inp) - (v(vref) - v(inp))*7/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n8) - v(inp) - (v(vref) - v(inp))*8/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n9) - v(inp) - (v(vref) - v(inp))*9/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n10) - v(inp) - (v(vref) - v(inp))*10/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n11) - v(inp) - (v(vref) - v(inp))*11/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n12) - v(inp) - (v(vref) - v(inp))*12/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n13) - v(inp) - (v(vref) - v(inp))*13/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n14) - v(inp) - (v(vref) - v(inp))*14/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let dev = abs(v(xfe.xfb.xstackp.n15) - v(inp) - (v(vref) - v(inp))*15/16)
-let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
-let stack_inp_sag_mv = 1000*sag_p
-echo "stack_inp_sag_mv = $&stack_inp_sag_mv"
 let sag_n = 0
-let dev = abs(v(xfe.xfb.xstackn.n1) - v(inn) - (v(out) - v(inn))*1/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n2) - v(inn) - (v(out) - v(inn))*2/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n3) - v(inn) - (v(out) - v(inn))*3/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n4) - v(inn) - (v(out) - v(inn))*4/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n5) - v(inn) - (v(out) - v(inn))*5/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n6) - v(inn) - (v(out) - v(inn))*6/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n7) - v(inn) - (v(out) - v(inn))*7/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n8) - v(inn) - (v(out) - v(inn))*8/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n9) - v(inn) - (v(out) - v(inn))*9/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n10) - v(inn) - (v(out) - v(inn))*10/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n11) - v(inn) - (v(out) - v(inn))*11/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n12) - v(inn) - (v(out) - v(inn))*12/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n13) - v(inn) - (v(out) - v(inn))*13/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n14) - v(inn) - (v(out) - v(inn))*14/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
-let dev = abs(v(xfe.xfb.xstackn.n15) - v(inn) - (v(out) - v(inn))*15/16)
-let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let dev = abs(v(xfe.xfb.xstackp.n$k) - v(inp) - (v(vref) - v(inp))*$k/16)
+  let sag_p = (dev gt sag_p)*dev + (dev le sag_p)*sag_p
+  let dev = abs(v(xfe.xfb.xstackn.n$k) - v(inn) - (v(out) - v(inn))*$k/16)
+  let sag_n = (dev gt sag_n)*dev + (dev le sag_n)*sag_n
+end
+let stack_inp_sag_mv = 1000*sag_p
 let stack_inn_sag_mv = 1000*sag_n
+echo "stack_inp_sag_mv = $&stack_inp_sag_mv"
 echo "stack_inn_sag_mv = $&stack_inn_sag_mv"
 
-* servo sense nodes against their driven ends; the twins must agree at DC
-let servo_sense_mv = 1000*((v(xfe.xota.so) - v(out)) - (v(xfe.xota.xservo.sv) - v(vref)))
-echo "servo_sense_mv = $&servo_sense_mv"
+* servo state against its midpoint; the servo senses OUT at its gates, so OUT's own error is
+* out_dc_mv
+let servo_state_mv = 1000*(v(xfe.xota.xservo.state) - v(vref))
+echo "servo_state_mv = $&servo_state_mv"
+
+* the servo's sense tail against its state node's leakage, the difference of the currents that
+* the two mirrors put on the state; the plan asks for ten times at 70 C
+let servo_tail_pa = 1e12*@m.xfe.xota.xservo.xtc.msky130_fd_pr__pfet_01v8[id]
+let servo_leak_pa = 1e12*abs(@m.xfe.xota.xservo.xpo.msky130_fd_pr__pfet_01v8[id] - @m.xfe.xota.xservo.xno1.msky130_fd_pr__nfet_01v8_lvt[id])
+echo "servo_tail_pa = $&servo_tail_pa"
+echo "servo_leak_pa = $&servo_leak_pa"
+
+* input bias resistance, the three bias devices on INP in parallel
+let rb_gohm = 1e-9/(@m.xfe.xfb.xbp1.msky130_fd_pr__pfet_01v8[gds] + @m.xfe.xfb.xbp2.msky130_fd_pr__pfet_01v8[gds] + @m.xfe.xfb.xbp3.msky130_fd_pr__pfet_01v8[gds])
+echo "rb_gohm = $&rb_gohm"
 
 ac dec 20 1u 100k
 wrdata ac.dat v(out)
+
+* current from the stack into VREF with OUT from rail to rail in tenths of the supply; each point
+* solves the whole front end as well, so the sweep is kept short
+dc vstkout 0 $supply $sweep_step
+let stack_vref = abs(i(vstkref))
+let stack_vref_pa = 1e12*vecmax(stack_vref)
+echo "stack_vref_pa = $&stack_vref_pa"
 .endc
 .end

@@ -1,34 +1,28 @@
-ember-bridge mismatch sample: output DC and 20 Hz gain
-vdd vdd 0 {vdd}
+ember-bridge mismatch sample: output DC and 20 Hz gain after a supply ramp
+vsupply vdd 0 pwl(0 0 1m {vdd})
 
-vexc exc 0 {vdd}
+vexc exc 0 pwl(0 0 1m {vdd})
 rarm1 exc bpi 10k
 rarm2 bpi 0 10k
 rarm3 exc bni 10k
 rarm4 bni 0 10k
-vsigp brp bpi dc 0 ac 0.5
-vsign brn bni dc 0 ac 0.5 180
+vsigp brp bpi dc 0 sin(0 0.75m 20 0.2)
+vsign brn bni dc 0 sin(0 0.75m 20 0.2 0 180)
 
+.include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
-* start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
-* Newton and gmin steps, and the post refuses a point that only ngspice's transient op found
-.nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2}
+.options method=gear trtol=1 abstol=1e-15
 
 .control
-op
-let out_dc_mv = 1000*(v(out) - v(vdd)/2)
-echo "out_dc_mv = $&out_dc_mv"
-set out_dc = $&out_dc_mv
-
-ac lin 1 20 20
-let gain_db = db(mag(v(out)))
-echo "gain_db = $&gain_db"
-
-* the operating point's vectors stay in its own plot, so the DC figure comes back as a variable
-let pass = (abs(gain_db - 40) le 1) * (abs($out_dc) le 60)
-echo "pass = $&pass"
+save v(out) v(vdd) v(brp) v(bpi) v(brn) v(bni)
+* 100 points a period are enough for the gain; the post reads OUT's DC against VDD/2 over the
+* same last four periods
+tran 0.5m 8 0 0.5m uic
+let bridge = v(brp) - v(bpi) - v(brn) + v(bni)
+wrdata tone.dat v(out) bridge v(vdd)
 .endc
 .end

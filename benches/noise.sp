@@ -10,9 +10,11 @@ rarm4 bni 0 10k
 vsigp brp bpi dc 0 ac 1
 vsign brn bni dc 0
 
+.include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
 * junction shot noise, which BSIM4 and the diode leave out
 * each resistor sits on an isolated node and drives a 10 nS transconductor into an input node,
@@ -24,7 +26,7 @@ gshotn 0 inn nshotn 0 10n
 
 * start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
 * Newton and gmin steps, and the post refuses a point that only ngspice's transient op found
-.nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2}
+.nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2} v(xfe.xota.xservo.state)={vdd/2}
 
 .control
 op

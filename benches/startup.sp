@@ -1,5 +1,6 @@
 bias start-up after a 1 ms supply ramp
 
+.include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 
 * supply ramp
@@ -15,24 +16,27 @@ rarm3 excite brn 10k
 rarm4 brn 0 10k
 
 xfrontend vddcore 0 brp brn out vref pbias inp inn ember_frontend
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 2 pF load in two plates
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
 * copy of the unit current
 xprobe probe pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vprobe probe 0 0
 
 .control
-save i(vprobe) i(vidd)
-tran 10u 30m 0 20u uic
+save i(vprobe) i(vidd) v(vdd) v(xfrontend.por)
+* 100 ms, so that the power-on pulse has ended at every corner
+tran 20u 100m 0 20u uic
 
 * every result is preset, because a failed measure leaves its vector untouched
 let probe_end = -1
-meas tran probe_end find i(vprobe) at=30m
+meas tran probe_end find i(vprobe) at=100m
 let i_final_na = probe_end*1e9
 echo "i_final_na = $&i_final_na"
 
 let supply_end = -1
-meas tran supply_end find i(vidd) at=30m
+meas tran supply_end find i(vidd) at=100m
 let idd_na = supply_end*1e9
 echo "idd_na = $&idd_na"
 
@@ -46,6 +50,16 @@ if i_final_na ge 5
     let t90_ms = cross_time*1e3
     echo "t90_ms = $&t90_ms"
   end
+end
+
+* release of the power-on pulse: the last fall of POR through VDD/2
+let por_fall = -1
+let half = 0.5*v(vdd)[length(v(vdd)) - 1]
+set half_vdd = "$&half"
+meas tran por_fall when v(xfrontend.por)=$half_vdd fall=last
+if por_fall gt 0
+  let por_ms = por_fall*1e3
+  echo "por_ms = $&por_ms"
 end
 .endc
 

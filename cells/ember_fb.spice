@@ -1,7 +1,9 @@
-.subckt ember_fb_stack A B W VSS
+.subckt ember_fb_stack A B W WB VSS
 * back-to-back pairs, gate and source tied, minimum drains
-* all sixteen share one n-well on a driven node: a well on each inner node leaks to
-* substrate through the stack and pulls its middle to VSS at 70 C
+* two n-wells, each on a driven node: a well on each inner node leaks to substrate through the
+* stack and pulls its middle to VSS at 70 C. The half at end A sits in well W, the half at end
+* B in well WB. On the INN stack WB is OUT, so with OUT at either rail no junction faces the
+* VREF well with more than half of OUT's excursion from VREF
 xm1 A n1 n1 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xm2 n2 n1 n1 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xm3 n2 n3 n3 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -10,21 +12,22 @@ xm5 n4 n5 n5 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=
 xm6 n6 n5 n5 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xm7 n6 n7 n7 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xm8 n8 n7 n7 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm9 n8 n9 n9 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm10 n10 n9 n9 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm11 n10 n11 n11 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm12 n12 n11 n11 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm13 n12 n13 n13 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm14 n14 n13 n13 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm15 n14 n15 n15 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xm16 B n15 n15 W sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm9 n8 n9 n9 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm10 n10 n9 n9 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm11 n10 n11 n11 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm12 n12 n11 n11 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm13 n12 n13 n13 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm14 n14 n13 n13 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm15 n14 n15 n15 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xm16 B n15 n15 WB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* shared well, 16 devices at 0.84 um pitch inside 0.18 um enclosure plus tap
-dw VSS W ember_nwell area=25e-12 pj=34e-6
+* two wells of eight devices at 0.84 um pitch inside 0.18 um enclosure plus tap
+dw VSS W ember_nwell area=14e-12 pj=20e-6
+dwb VSS WB ember_nwell area=14e-12 pj=20e-6
 .ends
 
-.subckt ember_fb BRP BRN INP INN OUT VREF VDD PBIAS VSS
-* input caps
+.subckt ember_fb BRP BRN INP INN OUT VREF VDD PBIAS VSS POR PORB
+* input caps, sixteen plates a side
 xcinp1 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinp2 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinp3 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -36,6 +39,11 @@ xcinp8 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinp9 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinp10 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinp11 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinp12 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinp13 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinp14 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinp15 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinp16 INP BRP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn1 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn2 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn3 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -47,36 +55,46 @@ xcinn8 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn9 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn10 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn11 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn12 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn13 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn14 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn15 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn16 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* the kit adds 0.15 um to each plate edge, so 9.43 um gives about 186 fF and Cin/Cf near 108;
-* sized in simulation to centre the 20 Hz tone gain near 40 dB over the corners
-xcfp INP VREF sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43
-xcfn INN OUT sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43
+* Cin is sixteen 30 um plates, about 29 pF, and Cf 11.43 um, about 270 fF: the kit adds 0.15 um
+* to each plate edge, and Cin/Cf near 108 centres the 20 Hz gain near 40 dB over the corners.
+* 29 pF rather than 20 pF lowers the input bias zero, which at fast_hot lies just below the
+* servo's crossing (doc/notes/servo_crossing.rst)
+xcfp INP VREF sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
+xcfn INN OUT sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 
-* both wells on VREF, which is quiet, so no junction sees the output swing
-xstackp INP VREF VREF VSS ember_fb_stack
-xstackn INN OUT VREF VSS ember_fb_stack
+* the INP stack's wells both on VREF; the INN stack's half at OUT in a well on OUT (see above)
+xstackp INP VREF VREF VREF VSS ember_fb_stack
+xstackn INN OUT VREF OUT VSS ember_fb_stack
 
 * input bias from VREF, set by a replica of the input wells' leakage
-* w = 4.2 um, ten times the minimum, keeps the split in the face of VT mismatch: at 0.42 um the
-* mismatch runs at slow_cold and 70 C passed 13 of 40 samples
-* the replica well is half an input well, and three bias devices a side give 1.5 times its
-* leakage, so each input sits VT ln 3 below VREF and sees VT / (0.5 I) to VREF
-xbr VB VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbp1 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbp2 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbp3 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbn1 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbn2 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-xbn3 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=4.2 l=2 as=1.2 ad=1.2 ps=9 pd=9
-dbr VSS VB ember_nwell area=462e-12 pj=86e-6
+* the replica well is 400 um2 against the input well's 924, and three bias devices a side give
+* 1.3 times the input well's leakage: each input sits VT ln(1.3 / 0.3), about 43 mV at 70 C,
+* below VREF and sees about VT / (0.3 I) to VREF, which keeps the input bias zero below the
+* servo's crossing at fast_hot
+* W/L = 10.5, because at ss and 0 C a standard-VT pfet with all of VREF across it passes only
+* about 0.1 fA per unit of W/L, and three of them must carry the floor's 1 fA or more for
+* R_b of 1e13 Ohm; w = 12.6 um, thirty times the minimum, keeps the split in the face of VT
+* mismatch (doc/notes/input_bias_width.rst)
+xbr VB VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbp1 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbp2 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbp3 INP VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbn1 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbn2 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+xbn3 INN VB VREF VREF sky130_fd_pr__pfet_01v8 w=12.6 l=1.2 as=3.65 ad=3.65 ps=25.78 pd=25.78
+dbr VSS VB ember_nwell area=400e-12 pj=80e-6
 
-* floor under the replica
-* near 0 C the wells leak a few aA, and the inputs' operating point is lost at gmin = 1e-15
-* two long pfets in series take about 0.4 nA from the PBIAS unit into four wide nfet diodes;
-* the sink from VB is three long nfets in series, because at ff and 70 C one lvt nfet of
-* l = 20 um still passes 0.4 pA at VGS = 0, more than the replica's own 0.35 pA. Three hold
-* the floor to 0.2 pA there. Near 0 C at ss the bias pfets, not the floor, set the current.
+* floor under the replica, so that the inputs keep a bias-defined conductance near 0 C, where
+* the wells leak a few aA: two long pfets in series take about 0.4 nA from the PBIAS unit into
+* four wide nfet diodes, and the sink from VB is three long nfets in series, so that at ff and
+* 70 C its leakage at VGS near zero stays under the replica's own current
+* (doc/notes/cold_operating_point.rst)
 xfpa FA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfpb FN PBIAS FA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfd1 FN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -93,8 +111,19 @@ dbw VSS VREF ember_nwell area=30e-12 pj=22e-6
 dinp VSS INP ember_nwell area=924e-12 pj=128e-6
 dinn VSS INN ember_nwell area=924e-12 pj=128e-6
 
-* wire loads: the input nets run along eleven Cin plates, OUT to the feedback stack
-cw1 INP VSS 15f
-cw2 INN VSS 15f
+* power-on ties, INN to OUT and INP to VREF. INN's tie is a T: while released its middle TM is
+* held at VREF, so INN and INP each see one off switch to a node at VREF and leak alike.
+* nfet lvt of w = 0.42, l = 0.5: at 0.65 V and POR high a VGS near 0.33 V still passes the
+* nA that these nodes need within the pulse. By hand, each releases about 1 fC of channel
+* charge, some 5 mV at OUT through Cf alone, and the INP switch releases the same, so most of
+* it cancels as common mode
+xtn1 INN POR TM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtn2 TM POR OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtn3 TM PORB VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtp1 INP POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* wire loads: the input nets run along sixteen Cin plates, OUT to the feedback stack
+cw1 INP VSS 22f
+cw2 INN VSS 22f
 cw3 OUT VSS 10f
 .ends

@@ -52,10 +52,12 @@ xr48 T48 T47 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=542.3
 xr49 T49 T48 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=542.3
 xr50 VDD T49 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=542.3
 
-* decoupling, about 5 pF a tap
-xcref1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcref2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcrefh1 VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcrefh2 VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* decoupling, about 5 pF a tap, in plates under the kit's 30 um limit
+xcref1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xcref2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xcref3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xcrefh1 VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xcrefh2 VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xcrefh3 VREFH VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
 .ends
