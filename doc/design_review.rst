@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second reading added
-cases I1 to I3. Each finding below has its failing case, its severity, the fix taken and the test or
-run that covers it. "Pending" means that the covering row runs and prints its figure but is not met
-yet, and stands in signoff/pending. Figures are from the schematic, in the sign-off run of
-2026-12-25 unless the entry says otherwise.
+cases I1 to I3. When the DC path was rebuilt, a third reading of its plan added D1 to D4, and P1 to
+P6 are the faults that simulation of the first cut found in its DC path. Each finding below has
+its failing case, its severity, the fix taken and the test or run that covers it. "Pending" means
+that the covering row runs and prints its figure but is not met yet, and stands in
+signoff/pending. Figures are from the schematic, in the sign-off run (``signoff run
+signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,21 +22,20 @@ yet, and stands in signoff/pending. Figures are from the schematic, in the sign-
      - fast_hot: each stack device's drain junction conducts about 2 pS, so a short stack gives a
        few TOhm and f_L of 0.4 to 0.8 Hz with Cf = 100 fF.
      - blocks f_low
-     - Cin = 20 pF, Cf near 200 fF, stacks of 16 minimum-drain pfet_01v8_hvt devices. The stacks'
-       wells were later moved to VREF (I2).
-     - f_low row at every corner. Met: 0.264 Hz at fast_hot, where the servo's sense-node
-       capacitance and the input bias replica set it (doc/notes/servo_f_low.rst).
+     - Cin = 20 pF, Cf near 200 fF, stacks of 16 minimum-drain pfet_01v8_hvt devices; Cin is now
+       about 29 pF with Cf about 270 fF (D1). The stacks' wells sit on driven nodes (I2, P6).
+     - f_low row at every corner. Met: 0.152 Hz at fast_hot, where the servo sets it
+       (doc/notes/servo_crossing.rst).
    * - R2
      - slow_cold with mismatch: the input wells reach S and the drains through junctions far larger
        than the stacks' conductance, so the DC loop multiplies the OTA's offset by 17 to 500.
      - blocks yield
-     - Output DC servo on matched low-pass twins of OUT and VREF, nfet gm cell into the first-stage
-       mirror.
-     - yield row at slow_cold, 0 and 70 C; vin_dc_mv printed by the ac bench (-10.9 mV at
-       slow_cold). 40 of 40 samples pass at 70 C; at 0 C 35 of 40 pass and 3 give no DC
-       solution, so the row is pending (doc/notes/cold_operating_point.rst). The servo that this
-       fix added has its own open finding: its loop's phase margin is negative at tt and fast_hot
-       (doc/notes/servo_loop_stability.rst, row servo_phase_margin, pending).
+     - Output DC servo. The first cut's servo on low-pass twins was replaced when the DC path
+       was rebuilt (D1 to D4, P1 to P6): a bias-timed integrator on OUT and VREF steering a
+       correction current between D1 and D2.
+     - yield row at slow_cold, 0 and 70 C, OUT's DC from a power-up transient in every sample:
+       38 of 40 at 0 C and 37 of 40 at 70 C, met. vin_dc_mv printed by the ac bench (-7.3 mV at
+       slow_cold). Row servo_phase_margin, met (50.9 degrees worst, fast_hot).
    * - R3
      - every corner: ngspice's default gmin of 1 pS is larger than the stacks and the wells.
      - blocks f_low and yield as measured
@@ -48,19 +49,19 @@ yet, and stands in signoff/pending. Figures are from the schematic, in the sign-
      - Two-stage error amplifier whose pfet common-source output stage has an nfet sink that reaches
        50 mV.
      - vg_mv printed by the ac bench: 63 mV at slow_cold. The source_bulk row is met at every
-       corner (72.5 mV worst, fast_hot).
+       corner and at 0.65 V and 1.0 V (77.5 mV worst, fast_hot at 1.0 V).
    * - R5
      - slow_cold: a replica on 1/k of the tail runs at twice M1's density and costs M1 headroom.
      - risks gain and thd
      - Replica fed 1/(2k) of the tail (2.5 nA for one of eight fingers); its drain also sits on an
        eighth of a load so that its drain bias matches the pair's.
-     - gain and thd rows at slow_cold; met (39.74 dB in ac, 0.28 % and 0.36 % THD at 0 and 70 C).
+     - gain and thd rows at slow_cold; met (39.49 dB in ac, 0.53 % and 0.64 % THD at 0 and 70 C).
    * - R6
      - fast_hot: BSIM4 .noise has no junction shot noise, which adds 20 to 40 uV at Cin = 10 pF.
      - risks noise, bench blind
      - Cin = 20 pF and a noise-only injector of 2qI at each input, sized from the operating point's
        junction currents.
-     - noise row at every corner, irn_uv with the injector and irn_device_uv without. Met (23.5 uV
+     - noise row at every corner, irn_uv with the injector and irn_device_uv without. Met (18.3 uV
        worst, fast_hot).
    * - R7
      - 0.65 V, 70 C, 300 mV peak to peak: a self-cascode output device needs about 190 mV and only
@@ -69,15 +70,17 @@ yet, and stands in signoff/pending. Figures are from the schematic, in the sign-
      - Plain long devices in the second stage. The pull-down was later made two copies of the
        load composite with m = 4 (about 165 mV at 70 C) to remove the second stage's systematic
        offset (doc/notes/second_stage_offset.rst).
-     - thd row at 0.65 V, 0 and 70 C, every corner. Met: 0.94 % worst, fast_hot at 70 C, after
-       the servo twins' wells were moved (doc/notes/servo_rectification.rst).
+     - thd row at 0.65 V, 0 and 70 C, every corner, read after 10 s of a record from the supply
+       ramp. Met: 0.74 % worst, fast_hot at 70 C; a 20 s record of the circuit before its last
+       two changes read the same THD as the 10 s one within 0.003 % at fast_hot and slow_cold,
+       0.65 V, 70 C (tran bench, schematic).
    * - R8
      - every corner: with the degenerated nfet's bulk at VSS the beta multiplier develops VT ln K, so
        7 MOhm gives 7.7 nA.
      - risks f_high and startup
      - R re-derived from simulation: 6.7 MOhm gives 9.98 nA at tt, because the kit's slope factor
        exceeds its body factor and about 64 mV falls across R. The startup bench prints i_final_na.
-     - startup row, met at every corner (0.90 ms worst); f_high row, met at every corner (215 Hz
+     - startup row, met at every corner (0.97 ms worst); f_high row, met at every corner (229 Hz
        worst, slow_cold).
    * - R9
      - documentation: VREF's 50 MOhm with 5 pF is a pole near 640 Hz, and the MIM total was under-counted.
@@ -89,22 +92,20 @@ yet, and stands in signoff/pending. Figures are from the schematic, in the sign-
      - Power-up with a 10 mV static bridge offset: Cin passes the step, OUT goes to a rail, and only
        junction leakage recharges the inputs, over minutes at 27 C and hours at 0 C.
      - blocks use after power-up
-     - Confirmed: with arms of 10 k and 10.5 k and a 1 ms ramp, OUT sits 385 mV above VREF, at the
-       rail, from 10 ms to 20 s at tt (``make powerup``, transient of the schematic). Not fixed yet:
-       a power-on settling path for every pseudo-resistor node, low in leakage when off, is still to
-       be built, with a row for OUT back near mid-rail within a stated time.
-     - Pending key power_on_settling; benches/powerup.sp is the run that will carry the row.
+     - Confirmed on the first cut (OUT 385 mV above VREF from 10 ms to 20 s at tt). The DC path was
+       rebuilt (D2 and doc/notes/power_up_latch.rst): a power-on pulse ties INN to OUT and INP to
+       VREF, so Cf holds no charge at release and the servo starts from its midpoint.
+     - row power_on_settling (powerup bench, 600 s from a 1 ms ramp, -10 and +10 mV, 0 and 70 C):
+       met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s. Closed.
    * - I2
      - 70 C: the servo twins' own wells leak through their stacks and pull both sense nodes to VSS,
        so the gm cell turns off.
      - blocks yield
-     - Confirmed in simulation at tt and fast_hot for stacks with a well on each inner node. Every
-       stack now has one well on a driven node: the feedback stacks on VREF, and each servo twin's
-       well between two equal capacitors from OUT and VSS, fed through the junction at its driven
-       end. Their well diodes are in the schematic (doc/notes/stack_wells.rst,
-       doc/notes/servo_rectification.rst).
-     - row servo_sense, the twins' DC error against their driven ends, within 10 mV at every corner;
-       met (1.13 mV worst, slow_cold).
+     - Confirmed in simulation at tt and fast_hot for stacks with a well on each inner node. The
+       twins were removed with the first cut's servo; the rebuilt servo senses OUT and VREF at
+       gates, and every well sits on a driven node (doc/notes/stack_wells.rst).
+     - the ac bench prints servo_state_mv, the state's DC against its midpoint (-12.3 to 14.5 mV
+       over the three corners, schematic); rows output_dc and power_on_settling.
    * - I3
      - The replica gate loop, compensated only at VG, has about 15 degrees of phase margin, and no
        bench breaks it.
@@ -113,3 +114,80 @@ yet, and stands in signoff/pending. Figures are from the schematic, in the sign-
        Miller capacitor, giving 64.7 degrees (doc/notes/replica_loop_margin.rst).
      - the loop_replica bench breaks the loop at VG; row replica_phase_margin at 55 degrees, met
        at every corner (65.8 degrees worst, tt).
+   * - D1
+     - ff, 70 C, capacitors low: with the input bias resistance near 118 GOhm the bias zero sits
+       near 0.075 Hz, and a servo crossing at three times it would put f_low above 0.3 Hz; there
+       the stack pole lies above the bias zero, so the rule of three does not apply.
+     - blocks f_low
+     - The servo crossing is set near 0.1 to 0.25 Hz, not from the bias zero; Cin is about 29 pF
+       with Cf about 270 fF, the plan's first remedy, which lowers the bias zero; the replica
+       gives 1.3 times the input wells' leakage, not 1.5.
+     - rows f_low (0.152 Hz at fast_hot, at most 0.3) and servo_phase_margin (50.9 degrees at
+       fast_hot); servo_crossing misses at tt and fast_hot (doc/notes/servo_crossing.rst,
+       pending).
+   * - D2
+     - ss, 0.65 V, 0 C, power-up: a pulse that holds both inputs at VREF opens the main loop, and
+       Cf stores OUT's excursion to a rail.
+     - blocks power_on_settling
+     - The pulse (ember_por, about 34 ms at tt) ties INN to OUT through a T switch whose middle
+       is held at VREF once released, and INP to VREF, so the OTA is a follower while it lasts.
+     - row power_on_settling at every corner, both offsets, 0 and 70 C: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s.
+   * - D3
+     - 70 C: a servo near 50 fA is below its state node's junction leakage and saturates.
+     - risks yield and thd at 70 C
+     - The sense tails are about 1.3 pA at tt (0.88 pA at slow_cold, 2.05 pA at fast_hot), from
+       the PBIAS unit divided by 7, 40 and 32 with each mirror's units as long as its diode; the
+       state capacitor is 40 pF and its reset switch has a matched twin held off.
+     - servo_state_mv printed by the ac bench at every corner; yield at 70 C from transients
+       (37 of 40 at 70 C, met).
+   * - D4
+     - slow_cold: the servo range was stated as the bridge offset plus the OTA's; Cin stores the
+       bridge offset, so only the OTA's offset reaches the pair.
+     - minor
+     - Range stated as the OTA's offset. A step larger than the range decays through R_b C_tot.
+     - stretch row recover (recover bench, 2 mV and 20 mV steps held 0.3 s): 0.0009 to 0.43 s after a 2 mV step, 0.0019 to 3.53 s after a 20 mV step (3.53 s at fast_hot, over its 3 s).
+   * - P1
+     - First cut, power-up: OUT at a rail 1800 s after a 1 ms ramp at tt, slow_cold and fast_hot,
+       9 cases of 9; the servo's sense nodes charged unequally from 0 V and latched it.
+     - blocks use after power-up
+     - Rebuilt DC path: bias-timed integrator, power-on pulse, wells on driven nodes
+       (doc/notes/power_up_latch.rst).
+     - row power_on_settling: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s.
+   * - P2
+     - First cut, tt: a 2 mV differential bridge artefact of 0.3 s sent OUT to the low rail within
+       80 s; the twins' wells took their DC through the junction at the driven end and
+       rectified.
+     - blocks use with motion artefacts
+     - The servo senses OUT at gates, with no well on a swinging end; every well is on a driven
+       node.
+     - stretch row recover: 0.0009 to 0.43 s after a 2 mV step, 0.0019 to 3.53 s after a 20 mV step (3.53 s at fast_hot, over its 3 s).
+   * - P3
+     - First cut: the servo_sense row printed only the difference of the twins' drops; each sense
+       node sat about 34 mV below its driven end.
+     - hides a DC error
+     - The twins are gone: the sense pair's gates are on OUT and VREF, so no sense node has a DC
+       drop of its own, and the state's own DC is printed (servo_state_mv).
+     - servo_state_mv and out_dc_mv of the ac bench at every corner; row output_dc.
+   * - P4
+     - First cut, fast_hot: from the benches' operating point OUT oscillated with growing
+       amplitude within seconds (phase margin -26.6 degrees), and a power-up ended with VREF at
+       16.8 V after about 800 s.
+     - blocks stability
+     - Single-integrator servo with the correction pair on the first stage; the powerup post
+       fails any saved node more than 0.1 V outside the rails.
+     - row servo_phase_margin (at least 45 degrees at every corner: 50.9 worst, fast_hot); row
+       power_on_settling, whose bench checks 21 nodes against the rails for 600 s.
+   * - P5
+     - First cut, slow_cold: f_low of 0.00012 Hz, a 20 minute time constant for recovery at 0 C.
+     - blocks recovery at 0 C
+     - The servo sets the lower corner through a bias current.
+     - row f_low_min (at least 0.05 Hz): 0.122 Hz at slow_cold.
+   * - P6
+     - First cut: the INN stack's OUT-end junction forward-biased into its VREF well with OUT at
+       either rail and pulled VREF up 5.2 mV during the latch.
+     - risks VREF and the INP side
+     - The half of the INN stack at OUT sits in a well on OUT, so no junction faces the VREF well
+       with more than half of OUT's excursion (with one device in the OUT well, 11.5 pA flowed
+       at fast_hot).
+     - row stack_junction (current into VREF with OUT swept from rail to rail, at most 10 pA):
+       0.127 pA at fast_hot.

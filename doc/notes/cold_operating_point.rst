@@ -38,4 +38,10 @@ Attempts
       point where its loop gain was -42 dB and flat, so the nodesets were taken out again.
 
 Status
-   Open. What still falls back to the transient operating point is listed in signoff/pending.
+   Closed by the later change below.
+
+Later change
+   With the rebuilt DC path, the input bias devices at W/L = 10.5 and without ``noopiter`` in the
+   options (doc/notes/operating_point_search.rst) every op-based bench converges at slow_cold,
+   and the mismatch bench takes OUT's DC from a power-up transient, not from an operating point,
+   so every sample gives a value at 0 C and at 70 C.

@@ -18,3 +18,7 @@ Fix
 Cost
    About 14,400 um^2 of MIM more than the plan's budget, and a servo that is slower at every
    corner. It does not make the servo loop stable (servo loop stability note).
+
+Superseded
+   This note describes the first cut's leakage-timed servo, which was replaced as a whole when
+   the DC path was rebuilt (doc/notes/power_up_latch.rst).

@@ -43,3 +43,7 @@ Next
    R_b, for example a stack of devices biased from the same replica, so that the ratio of the two
    corners holds over temperature. The DC loop gain is then about half of f_z over the main loop's
    pole at R_f Cf, thousands at tt, still enough to hold OUT's DC.
+
+Superseded
+   This note describes the first cut's leakage-timed servo, which was replaced as a whole when
+   the DC path was rebuilt (doc/notes/power_up_latch.rst).

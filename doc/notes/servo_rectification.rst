@@ -25,3 +25,7 @@ Fix
 Residual
    0.94 % at fast_hot is close to the 1 % limit, and a change of tone amplitude moves OUT's DC for
    about half a second at 70 C.
+
+Superseded
+   This note describes the first cut's leakage-timed servo, which was replaced as a whole when
+   the DC path was rebuilt (doc/notes/power_up_latch.rst).

@@ -26,3 +26,11 @@ Residual
    The OUT twin's last junction saw the output swing against its well, and at 70 C it rectified
    enough current into the sense node to move OUT; the servo rectification note has the
    measurement and the fix.
+
+Later change
+   With one well on VREF for all sixteen devices of the INN stack, the junction at OUT's end
+   forward-biased into the VREF well whenever OUT went towards VDD. The INN stack now has two
+   wells: the eight devices at INN's end on VREF and the eight at OUT's end on OUT. With a single
+   device in the OUT well the current into VREF with OUT swept from rail to rail was 11.5 pA at
+   fast_hot; with eight it is 0.127 pA (ac bench, row stack_junction, schematic, 2026-12-25).
+   The servo's twins no longer exist (doc/notes/power_up_latch.rst).

@@ -17,63 +17,107 @@ capacitor, from 0.65 V to 1.0 V and 0 C to 70 C.
                                        output DC servo          |
                         +-------------------------------------+
   ember_bias: PBIAS, NBIAS (10 nA unit)        ember_ref: VREF = VDD/2, VREFH = 0.56 VDD
+  ember_por: POR, PORB (power-on pulse: INN to OUT, INP to VREF, servo state to VREF)
 ```
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| ember_bias | cells/ember_bias.spice | beta multiplier, K = 8, 6.7 MOhm of res_xhigh_po, start-up |
-| ember_ref | cells/ember_ref.spice | 200 MOhm res_xhigh_po string, VREF and VREFH, about 5 pF of MIM on each tap |
-| ember_ota | cells/ember_ota.spice | bulk-driven pair and loads, replica gate loop, class-AB output, output DC servo |
-| ember_fb | cells/ember_fb.spice | Cin = 20 pF, Cf about 186 fF, pseudo-resistor stacks, input bias from VREF set by a replica of the input wells' leakage with a floor from PBIAS, input-well diodes |
-| ember_frontend | cells/ember_frontend.spice | top level that joins the four blocks |
+| ember_bias | cells/ember_bias.spice | beta multiplier, K = 8, 6.7 MOhm of res_xhigh_po, start-up; PBIAS is the 10 nA unit |
+| ember_ref | cells/ember_ref.spice | 200 MOhm res_xhigh_po string, VREF = VDD/2 and VREFH, about 5 pF of MIM on each tap |
+| ember_por | cells/ember_por.spice | power-on pulse from the supply ramp, 22 to 40 ms, no current once released |
+| ember_ota_core | cells/ember_ota_core.spice | bulk-driven pair and tail, self-cascode loads, class-AB output with its floating gate, Cc |
+| ember_ota_vgloop | cells/ember_ota_vgloop.spice | replica gate loop that sets the pair's gate VG |
+| ember_ota_servo | cells/ember_ota_servo.spice | output DC servo: a bias-timed integrator on OUT against VREF, steering a correction current between the first stage's nodes D1 and D2 |
+| ember_fb | cells/ember_fb.spice | Cin about 29 pF, Cf about 270 fF, pseudo-resistor stacks, input bias from VREF set by a replica of the input wells' leakage, power-on ties, input-well diodes |
+| ember_ota | cells/ember_ota.spice | joins the core, the gate loop and the servo |
+| ember_frontend | cells/ember_frontend.spice | top level |
 
-ember_fb's ports are BRP BRN INP INN OUT VREF VDD PBIAS VSS: VDD and PBIAS, beyond the
-architecture's list, feed the replica's floor. ember_ota is split into ember_ota_core,
-ember_ota_vgloop and ember_ota_servo so that the loop benches can cut one net each.
+The configuration lists the leaf blocks; the decks include ember_ota.spice and ember_frontend.spice
+for the levels above.
+
+| Block | Ports |
+|---|---|
+| ember_frontend | VDD VSS BRP BRN OUT VREF PBIAS INP INN (INP and INN as probe points only) |
+| ember_ota | VDD VSS INP INN OUT PBIAS NBIAS VREF VREFH POR PORB |
+| ember_ota_core | VDD VSS INP INN OUT PBIAS VG D1 D2 PORB |
+| ember_ota_vgloop | VDD VSS VGO VGI PBIAS NBIAS VREF VREFH |
+| ember_ota_servo | VDD VSS SENSE VREF PBIAS NBIAS D1 D2 POR PORB |
+| ember_fb | BRP BRN INP INN OUT VREF VDD PBIAS VSS POR PORB |
+| ember_por | VDD VSS PBIAS NBIAS POR PORB |
+| ember_bias | VDD VSS PBIAS NBIAS |
+| ember_ref | VDD VSS VREF VREFH |
+
+VDD and PBIAS on ember_fb feed the replica's floor; POR and PORB carry the power-on pulse to the
+ties on INN and INP, the servo's state and the class-AB gate.
+
+### DC path
+
+Every high-impedance node takes its DC from a bias current or a driven node. The servo is one
+integrator: a gate-driven sense doublet on OUT and VREF whose tails are the PBIAS unit divided to
+about 1.3 pA (tt), into a 40 pF MIM state node, and a bulk-driven correction pair, its wells on the
+state and VREF, that steers about 1.4 nA between D1 and D2. The power-on pulse ties INN to OUT and
+INP to VREF, holds the state at VREF and ties the class-AB gate to PBIAS for 22 to 40 ms after the
+supply ramp, so OUT starts at VREF plus the OTA's offset. Each input has a bias path to VREF of
+1.3 times its well's leakage, with a floor from PBIAS that keeps it under 1e13 Ohm near 0 C. Every
+well sits on a driven node; the half of the INN stack at OUT has its well on OUT.
 
 The n-well to substrate diodes use the project model in cells/ember_nwell.model, typed in from the
-kit's ps2nw card. Every deck runs at `gmin=1e-15` (doc/gmin_check.rst).
+kit's ps2nw card. Every deck runs at `gmin=1e-15` (doc/gmin_check.rst), and the long transient
+records use `method=gear trtol=1 abstol=1e-15` (doc/notes/transient_method.rst).
 
 ## Results
 
 Figures from the sign-off run of 2026-12-25 on this revision (`signoff run
 signoff/ember_bridge.toml`), all from the schematic: no block is drawn or extracted yet. Corners
-are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss, 0.65 V, 0 C; fast_hot: ff, 1.0 V,
-70 C); THD is at 0.65 V and yield at slow_cold and 0.65 V, at the temperature shown.
+are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss, 0.65 V, 0 C, res and cap high;
+fast_hot: ff, 1.0 V, 70 C, res and cap low). THD is at 0.65 V and yield at slow_cold and 0.65 V,
+at the temperature shown; source_bulk is the worse of 0.65 V and 1.0 V; power_on_settling is the
+worst of -10 and +10 mV bridge offset at 0 and 70 C.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_tt: 20 Hz tone gain, tran | 39 to 41 dB | 40.45 | | | met |
-| function: 20 Hz tone gain, tran | 39 to 41 dB | 40.45 | 39.68 | 39.88 | met |
-| gain: midband gain, ac | 39 to 41 dB | 40.47 | 39.74 | 40.47 | met |
-| f_low: lower -3 dB corner | at most 0.3 Hz | 0.0113 | 0.00012 | 0.264 | met |
-| f_high: upper -3 dB corner | at least 150 Hz | 294 | 215 | 408 | met |
-| source_bulk: pair source above input | at most 100 mV | 47.8 | 45.8 | 72.5 | met |
-| noise: input-referred, 0.5 to 150 Hz | at most 50 uV | 16.7 | 16.8 | 23.5 | met |
-| thd at 0 C | at most 1 % | 0.27 | 0.28 | 0.29 | met |
-| thd at 70 C | at most 1 % | 0.55 | 0.36 | 0.94 | met |
-| phase_margin: main loop, 2 pF load | at least 55 deg | 91.2 | 95.6 | 92.2 | met |
-| startup: bias at 90 % after 1 ms ramp | at most 20 ms | 0.66 | 0.90 | 0.55 | met |
-| yield at 0 C | at least 0.9 | | 35 of 40 pass, 3 give no value | | pending |
-| yield at 70 C | at least 0.9 | | 40 of 40 | | met |
-| supply_current at 0.8 V, 27 C | at most 200 nA | 110.1 | | | met |
+| function_tt: 20 Hz tone gain, tran | 39 to 41 dB | 40.31 | | | met |
+| function: 20 Hz tone gain, tran | 39 to 41 dB | 40.31 | 39.41 | 40.29 | met |
+| gain: midband gain, ac | 39 to 41 dB | 40.31 | 39.49 | 40.29 | met |
+| f_low: lower -3 dB corner | at most 0.3 Hz | 0.147 | 0.103 | 0.152 | met |
+| f_high: upper -3 dB corner | at least 150 Hz | 311 | 229 | 438 | met |
+| source_bulk: pair source above input, mV | at most 100 | 60.5 | 59.8 | 77.5 | met |
+| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.3 | 16.0 | 18.3 | met |
+| thd at 0 C, % | at most 1 | 0.51 | 0.53 | 0.39 | met |
+| thd at 70 C, % | at most 1 | 0.38 | 0.64 | 0.74 | met |
+| phase_margin: main loop, 2 pF load, deg | at least 55 | 91.3 | 96.7 | 91.8 | met |
+| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.64 | 0.97 | 0.50 | met |
+| yield at 0 C | at least 0.9 | | 0.95 (38 of 40) | | met |
+| yield at 70 C | at least 0.9 | | 0.925 (37 of 40) | | met |
+| supply_current at 0.8 V, 27 C, nA | at most 200 | 118.7 | | | met |
 | model_noise: model against transistors | at most 15 % | | | | pending: no model yet |
-| low_supply (stretch): gain at 0.55 V | 39 to 41 dB | | no DC solution found | | not measured; a stretch row gates nothing |
-| replica_phase_margin (project row) | at least 55 deg | 65.8 | 69.4 | 66.5 | met |
-| servo_phase_margin (project row) | at least 45 deg | -86.8 | 35.4 | -26.6 | pending: missed |
-| servo_sense (project row) | within 10 mV | -0.54 | 1.13 | -0.001 | met |
+| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | 36.69 | | missed; a stretch row gates nothing |
+| replica_phase_margin (project), deg | at least 55 | 65.5 | 69.3 | 66.1 | met |
+| servo_phase_margin (project), deg | at least 45 | 85.7 | 90.1 | 50.9 | met |
+| servo_crossing (project), Hz | 0.09 to 0.15 | 0.158 | 0.103 | 0.239 | missed, out of reach after three attempts (pending) |
+| f_low_min (project), Hz | at least 0.05 | 0.147 | 0.103 | 0.152 | met |
+| output_dc (project), mV | within 60 | 2.3 | 6.6 | 3.7 | met |
+| stack_junction (project), pA | at most 10 | 0.0015 | 0.0007 | 0.127 | met |
+| power_on_settling (project), s | at most 3 | 0.0052 | 0.024 | 0.0045 | met |
+| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.62 | 0.0011 / 0.0019 | 0.43 / 3.53 | 20 mV at fast_hot missed; gates nothing |
 
-The run ends in SIGNOFF OPEN: what fails stands in signoff/pending with its reason. Two rows need
-reading together with that list:
+The run ends in SIGNOFF OPEN: what fails stands in signoff/pending with its reason. Read with it:
 
-- The output DC servo loop has a negative phase margin at tt and fast_hot, so in small signal the
-  servo is unstable, with a crossing between 0.17 mHz and 0.6 Hz. The benches that judge the
-  other rows run for at most 1.2 s and cannot show it (doc/notes/servo_loop_stability.rst).
-- After a 1 ms supply ramp with a 10 mV static bridge offset, OUT was still at the rail after
-  20 s at tt (`make powerup`, schematic; doc/design_review.rst, case I1). There is no power-on
-  settling path yet.
+- The servo's crossing follows its bias current, the state capacitor and the main loop's noise
+  gain, and spreads by about 2.3 over the corners, so it cannot sit inside 0.09 to 0.15 Hz
+  everywhere (doc/notes/servo_crossing.rst). The lower corner it sets meets both of its rows.
+- The servo's phase margin at fast_hot, 50.9 degrees, is its smallest: there the input bias
+  zero, set by the pair's source-to-well junction at 70 C, lies just below the crossing.
+- After a bridge step larger than the servo's range the input nodes recover through their bias
+  path; a 20 mV step at fast_hot takes 3.5 s.
+- Other printed figures (ac bench): the servo's state sits -1.2 mV (tt), +14.5 mV (slow_cold)
+  and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at slow_cold and
+  1.81 pA at fast_hot, 16 times the state node's 0.11 pA leakage there; the input bias
+  resistance from the bias devices' conductance is 9800 GOhm at slow_cold; the power-on pulse
+  ends 34.1 ms (tt), 40.5 ms (slow_cold) and 22.6 ms (fast_hot) after the start of the supply
+  ramp (startup bench, por_ms).
 
 ## Set-up and use
 
@@ -85,12 +129,12 @@ make sim          # the whole front end on transistors, 20 Hz tone, typical corn
 make test         # known-answer tests of the measurement scripts, then signoff run
 ```
 
-`make sim CORNER=ss VDD=0.65 TEMP=0` selects another corner and conditions (corner names are those
-of signoff/ember_bridge.limits.toml: tt, slow_cold, fast_hot). `make yield VDD=0.65` runs the 40
-fixed-seed mismatch samples at the slow corner at 0 C and 70 C. `make gmin-check` and
-`make powerup` repeat the recorded runs of doc/gmin_check.rst and doc/design_review.rst. The
-targets `make layout`, `make extract`, `make model` and `make datasheet` are not built yet and
-fail with a message.
+`make sim CORNER=slow_cold VDD=0.65 TEMP=0` selects another corner and conditions (corner names
+are those of signoff/ember_bridge.limits.toml: tt, slow_cold, fast_hot). `make yield` runs the 40
+fixed-seed mismatch samples at the slow corner at 0 C and 70 C, `make powerup CORNER=...` the
+power-up bench at one corner, and `make gmin-check` repeats the recorded run of
+doc/gmin_check.rst. The targets `make layout`, `make extract`, `make model` and `make datasheet`
+are not built yet and fail with a message.
 
 The Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest, klayout).
 
@@ -102,20 +146,37 @@ decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 signoff/pending with its reason, and that list is printed by CI.
 
 The locked limits are signoff/ember_bridge.limits.toml, an equal copy of the project's lock. The
-configuration signoff/ember_bridge.toml adds the benches and three rows of the project's own:
-the replica gate loop's phase margin (55 degrees, bench loop_replica, broken at VG), the servo
-loop's phase margin (45 degrees, bench loop_servo, broken at the servo's OUT input) and the servo
-sense nodes' DC error (10 mV). The main loop bench breaks OUT with the feedback network, the load
-and the servo's sense input on the far side, and reads the phase from 20 Hz
-(doc/notes/loop_benches.rst).
+configuration signoff/ember_bridge.toml adds the benches and the project's own rows:
 
-Two planted faults are patches applied to a copy: tests/faults/well_to_source.patch ties one
-input device's well to its source, and tests/faults/miller_node.patch returns the Miller
-capacitor to the mirror's diode node. Both must fail the row function_tt. The architecture aims
-miller_node at phase_margin, but with that slip the main loop's phase leads at its crossing, the
-loop post refuses to call that a margin, and the 20 Hz gain falls to -49 dB instead.
+| Row | Figure | Limit | Why |
+|---|---|---|---|
+| replica_phase_margin | loop_replica.replica_pm_deg | at least 55 deg | the replica gate loop, broken at VG |
+| servo_phase_margin | loop_servo.servo_pm_deg | at least 45 deg | the servo loop, broken at the servo's sense input with the main loop closed |
+| servo_crossing | loop_servo.servo_ugf_hz | 0.09 to 0.15 Hz | the servo's crossing, which sets the lower corner |
+| f_low_min | ac.f_low_hz | at least 0.05 Hz | recovery from overload at 0 C |
+| output_dc | ac.out_dc_mv | within 60 mV | OUT's DC against VDD/2 with the servo settled |
+| stack_junction | ac.stack_vref_pa | at most 10 pA | current from the INN stack into VREF with OUT swept from rail to rail |
+| power_on_settling | powerup.settle_s | at most 3 s | time after a 1 ms ramp from which OUT stays within 60 mV of VDD/2 to the end of a 600 s record, bridge offset -10 and +10 mV, 0 and 70 C |
+| recover (stretch) | recover.recover_s | at most 3 s | time to return within 60 mV after a 2 mV or 20 mV bridge step held 0.3 s |
+
+The powerup post fails a record that ends early and any of 21 saved nodes (every loop's state
+and every teraohm node) more than 0.1 V outside the rails. The main loop bench breaks OUT with
+the feedback network, the load and the servo's sense input on the far side, and reads the phase
+from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv, the servo
+state's DC against its midpoint, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
+resistance from the bias devices' conductance.
+
+Two planted faults are patches applied to a copy of ember_ota_core: tests/faults/well_to_source.patch
+ties one input device's well to its source and must fail function_tt, which it does, and
+tests/faults/miller_node.patch returns the Miller capacitor to the mirror's diode node and is
+aimed at phase_margin, as the plan aims it. With that slip the main loop gain's phase leads by
+about 94 degrees at its crossing, the loop post refuses to call that a margin, and signoff does
+not count a row with no value as caught; the midband gain in the ac bench does not move, and the
+10 s tran record of function_tt with the loop oscillating did not finish in 25 minutes. The fault
+stands in signoff/pending as not caught.
 
 ## Documents
 
 doc/design_review.rst is the review table of the plan, with the test or run that covers each
-finding. doc/notes/ holds one note for each design failure met, with its cause and fix.
+finding. doc/notes/ holds one note for each design failure met, with its cause and fix, and
+doc/attempts/ the records of the three attempts behind the row that is out of reach.
