@@ -26,7 +26,9 @@ xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
 .control
 save v(out) v(brp) v(bpi) v(brn) v(bni) i(vidd)
-* the record runs 10 s from zero: at ff, 0.65 V and 70 C OUT's DC takes about 8 s to settle
+* the record runs 10 s from zero: after the tone starts the servo takes seconds to settle the
+* offset that the tone's swing leaves at its sense pair, and a 2 s record read 4.6 % THD at ff,
+* 0.65 V and 70 C where 10 s and 20 s records agree (doc/notes/transient_method.rst)
 tran 0.2m 10 0 0.2m uic
 let bridge = v(brp) - v(bpi) - v(brn) + v(bni)
 wrdata tone.dat v(out) bridge

@@ -2,7 +2,7 @@
 * INP and INN are brought out only as probe points; nothing outside loads them
 xbias VDD VSS PBIAS NBIAS ember_bias
 xref VDD VSS VREF VREFH ember_ref
-xpor VDD VSS PBIAS NBIAS POR PORB ember_por
+xpor VDD VSS PBIAS POR PORB ember_por
 xota VDD VSS INP INN OUT PBIAS NBIAS VREF VREFH POR PORB ember_ota
 xfb BRP BRN INP INN OUT VREF VDD PBIAS VSS POR PORB ember_fb
 .ends

@@ -61,7 +61,7 @@ xmp2d OUT QFG Pd VDD sky130_fd_pr__pfet_01v8_lvt w=2.9 l=4 as=0.84 ad=0.84 ps=6.
 xmp2ds Pd QFG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.9 l=4 as=0.84 ad=0.84 ps=6.38 pd=6.38
 
 * quasi-floating gate of the pull-up
-* 200 fF against about 50 fF of gate keeps 0.8 of the swing at D2
+* 200 fF against about 70 fF of the pull-up's gates keeps about 0.74 of the swing at D2
 xcq D2 QFG sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * one well on PBIAS carries the leakage, not the floating gate
 xqr1 QM PBIAS PBIAS PBIAS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42

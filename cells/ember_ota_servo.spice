@@ -1,4 +1,4 @@
-.subckt ember_ota_servo VDD VSS SENSE VREF PBIAS NBIAS D1 D2 POR PORB
+.subckt ember_ota_servo VDD VSS SENSE VREF PBIAS D1 D2 POR
 * sense tails, the PBIAS unit (lvt pfet w = 1, l = 4) divided by 7, 40 and 32 to about 1.3 pA.
 * Each mirror is built of units of the same length as its diode, so that its ratio does not
 * move with the threshold's dependence on length over the corners

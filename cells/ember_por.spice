@@ -1,5 +1,4 @@
-.subckt ember_por VDD VSS PBIAS NBIAS POR PORB
-* NBIAS is not used
+.subckt ember_por VDD VSS PBIAS POR PORB
 
 * ramp current
 * ten long copies of the bias unit in series pass about 0.2 nA, so the pulse (22 to 40 ms

@@ -27,3 +27,11 @@ Fix
    With it a maximum step of 50 ms gives the same power-up waveform as a 1 ms step, and a 600 s
    power-up record takes a few minutes of one core. Records that read a tone keep a maximum step
    of 0.2 ms (tran) or 0.5 ms (mismatch).
+
+Length of the tone record
+   After the tone starts, the servo takes seconds to settle the offset that the tone's swing
+   leaves at its sense pair. On the circuit as it stood before its last two changes (the
+   correction pair's W/L and Cin of 29 pF), tran records of 2, 10 and 20 s at 0.65 V and 70 C
+   read 4.65 %, 0.70 % and 0.70 % THD at fast_hot and 1.65 %, 0.85 % and 0.84 % at slow_cold
+   (tran bench, schematic, 2026-12-25). The tran bench therefore runs 10 s. The mismatch bench
+   runs 8 s; that record length was not compared with a longer one.

@@ -43,9 +43,9 @@ for the levels above.
 | ember_ota | VDD VSS INP INN OUT PBIAS NBIAS VREF VREFH POR PORB |
 | ember_ota_core | VDD VSS INP INN OUT PBIAS VG D1 D2 PORB |
 | ember_ota_vgloop | VDD VSS VGO VGI PBIAS NBIAS VREF VREFH |
-| ember_ota_servo | VDD VSS SENSE VREF PBIAS NBIAS D1 D2 POR PORB |
+| ember_ota_servo | VDD VSS SENSE VREF PBIAS D1 D2 POR |
 | ember_fb | BRP BRN INP INN OUT VREF VDD PBIAS VSS POR PORB |
-| ember_por | VDD VSS PBIAS NBIAS POR PORB |
+| ember_por | VDD VSS PBIAS POR PORB |
 | ember_bias | VDD VSS PBIAS NBIAS |
 | ember_ref | VDD VSS VREF VREFH |
 
