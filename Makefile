@@ -6,7 +6,7 @@ TEMP ?=
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup sim yield test check pytest layout extract model datasheet clean gmin-check powerup
+.PHONY: setup sim yield test check pytest layout layout-png extract model datasheet clean gmin-check powerup crossings
 
 setup: build/.setup
 
@@ -24,7 +24,7 @@ yield: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-check: setup
+check: setup layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -32,7 +32,18 @@ check: setup
 
 test: pytest check
 
-layout extract model datasheet:
+layout: setup
+	$(PYTHON) layout/ember_ota_core.py
+
+# doc/ember_ota_core.png, the committed picture of the drawn core
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/ember_ota_core.gds doc/ember_ota_core.png
+
+# DRC, LVS and extraction of the drawn core, and its own row on the extracted netlist
+extract: layout
+	signoff run signoff/ember_ota_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -51,3 +62,14 @@ gmin-check: setup
 # power_on_settling), at one corner
 powerup: setup
 	signoff sim $(CONFIG) powerup --corner $(CORNER) $(AT)
+
+# the crossings of the specification's ranges, outside CI, recorded in doc/crossings.rst;
+# missed rows are expected here and do not stop the next group
+CROSSINGS := signoff/crossings/ember_bridge.toml
+CROSSING_BENCHES := ac noise loop loop_replica loop_servo startup tran powerup
+
+crossings: setup layout
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,sf_low_supply,fs_low_supply --at temp=0,70 --out build/crossings/mixed
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_passives_high --at vdd=0.65,1.0 --out build/crossings/ff_passives_high
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=0.65,1.0 --out build/crossings/slow_cold
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=0.65 --out build/crossings/fast_hot

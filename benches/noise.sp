@@ -24,14 +24,28 @@ gshotp 0 inp nshotp 0 10n
 rshotn nshotn 0 1m temp=26.85
 gshotn 0 inn nshotn 0 10n
 
+* the pair's junctions on each input well, one device with the drawn source and drain areas of
+* its side, held at the core's own terminal voltages by sensing sources; it loads nothing, and
+* the drawn core's devices have no names to probe
+bjps jps 0 v=v(xfe.xota.xcore.s)
+bjpd jpd 0 v=v(xfe.xota.d2)
+bjpg jpg 0 v=v(xfe.xota.vg)
+bjpw jpw 0 v=v(inp)
+xjp jpd jpg jps jpw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=52.2 ad=46.4 ps=370.44 pd=329.28
+bjns jns 0 v=v(xfe.xota.xcore.s)
+bjnd jnd 0 v=v(xfe.xota.d1)
+bjng jng 0 v=v(xfe.xota.vg)
+bjnw jnw 0 v=v(inn)
+xjn jnd jng jns jnw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=52.2 ad=46.4 ps=370.44 pd=329.28
+
 * start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
 * Newton and gmin steps, and the post refuses a point that only ngspice's transient op found
 .nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2} v(xfe.xota.xservo.state)={vdd/2}
 
 .control
 op
-let ijp = abs(@m.xfe.xota.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2b.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2b.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2c.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2c.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2d.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2d.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2e.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2e.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2f.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2f.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2g.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2g.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm2h.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm2h.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinp[id])
-let ijn = abs(@m.xfe.xota.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@m.xfe.xota.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xfe.xota.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinn[id])
+let ijp = abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinp[id])
+let ijn = abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinn[id])
 let ij_fa = 1e15*(ijp + ijn)
 echo "junction_fa = $&ij_fa"
 

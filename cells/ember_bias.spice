@@ -37,4 +37,8 @@ xsc SU VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * long lvt injector, about 10 nA at 0.65 V and slow_cold, 50 pA of leakage at fast_hot
 xsi NBIAS SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* n-well of the core's PBIAS devices to substrate
+* kept here because the core is drawn and Magic extracts no well diode
+dqr VSS PBIAS ember_nwell area=16.2e-12 pj=26.6e-6
+
 .ends

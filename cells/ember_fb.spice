@@ -106,10 +106,10 @@ xfs2 FS1 FN FS2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1
 xfs3 FS2 FN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 dbw VSS VREF ember_nwell area=30e-12 pj=22e-6
 
-* input pair wells, eight 40 x 2 um fingers each: 22 x 42 um
+* input pair wells as drawn in the core, two islands of 37.29 x 10.92 um a side
 * kept here, outside the drawn core, so every simulation carries them
-dinp VSS INP ember_nwell area=924e-12 pj=128e-6
-dinn VSS INN ember_nwell area=924e-12 pj=128e-6
+dinp VSS INP ember_nwell area=814.4e-12 pj=192.8e-6
+dinn VSS INN ember_nwell area=814.4e-12 pj=192.8e-6
 
 * power-on ties, INN to OUT and INP to VREF. INN's tie is a T: while released its middle TM is
 * held at VREF, so INN and INP each see one off switch to a node at VREF and leak alike.

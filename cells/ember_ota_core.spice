@@ -8,23 +8,24 @@ xtail4 S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.
 * bulk-driven pair, one n-well per side
 * W/L 160 a side keeps VSG low enough that VG stays above VSS at 20 nA
 * l=2 because the pair's output conductance sets the first stage's gain
-* fingers share diffusions, so each carries half a strip and no outer edge
-xm1a D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1b D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1c D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1d D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1e D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1f D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1g D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm1h D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2a D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2b D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2c D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2d D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2e D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2f D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2g D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
-xm2h D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=5.8 ps=0.29 pd=0.29
+* junction areas and perimeters as drawn (32 fingers of w = 10 a side, S outermost), spread over
+* the eight devices; perimeters include the gate edge, as the kit's models expect
+xm1a D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1b D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1c D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1d D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1e D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1f D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1g D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm1h D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2a D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2b D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2c D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2d D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2e D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2f D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2g D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+xm2h D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
 
 * self-cascode loads, m = 4 between top and bottom W/L
 * composite W/L near 128 puts the diode at 0.2 V in tt and 0.25 V at slow_cold, so M1 keeps 100 mV
@@ -66,7 +67,6 @@ xcq D2 QFG sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * one well on PBIAS carries the leakage, not the floating gate
 xqr1 QM PBIAS PBIAS PBIAS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xqr2 QM QFG QFG PBIAS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-dqr VSS PBIAS ember_nwell area=10e-12 pj=14e-6
 * power-on tie of the floating gate to PBIAS, in the PBIAS well, so that every junction
 * on QFG faces its own DC level once released and nothing moves it at 0 C
 xqs QFG PORB PBIAS PBIAS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -75,9 +75,4 @@ xqs QFG PORB PBIAS PBIAS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 
 * 0.5 pF doubles the loop gain at 20 Hz over 1 pF, and the load pole stays far above the crossing
 xcc1 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* wire loads
-cw1 D2 VSS 5f
-cw2 OUT VSS 10f
-cw3 VG VSS 5f
-cw4 S VSS 5f
 .ends
