@@ -31,12 +31,12 @@ bjps jps 0 v=v(xfe.xota.xcore.s)
 bjpd jpd 0 v=v(xfe.xota.d2)
 bjpg jpg 0 v=v(xfe.xota.vg)
 bjpw jpw 0 v=v(inp)
-xjp jpd jpg jps jpw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=52.2 ad=46.4 ps=370.44 pd=329.28
+xjp jpd jpg jps jpw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=46.4 ad=52.2 ps=329.28 pd=370.44
 bjns jns 0 v=v(xfe.xota.xcore.s)
 bjnd jnd 0 v=v(xfe.xota.d1)
 bjng jng 0 v=v(xfe.xota.vg)
 bjnw jnw 0 v=v(inn)
-xjn jnd jng jns jnw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=52.2 ad=46.4 ps=370.44 pd=329.28
+xjn jnd jng jns jnw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=46.4 ad=52.2 ps=329.28 pd=370.44
 
 * start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
 * Newton and gmin steps, and the post refuses a point that only ngspice's transient op found

@@ -8,24 +8,24 @@ xtail4 S PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.
 * bulk-driven pair, one n-well per side
 * W/L 160 a side keeps VSG low enough that VG stays above VSS at 20 nA
 * l=2 because the pair's output conductance sets the first stage's gain
-* junction areas and perimeters as drawn (32 fingers of w = 10 a side, S outermost), spread over
-* the eight devices; perimeters include the gate edge, as the kit's models expect
-xm1a D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1b D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1c D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1d D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1e D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1f D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1g D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm1h D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2a D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2b D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2c D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2d D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2e D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2f D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2g D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
-xm2h D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=6.525 ad=5.8 ps=46.31 pd=41.16
+* junction areas and perimeters as drawn (32 fingers of w = 10 a side, drains outermost), spread
+* over the eight devices; perimeters include the gate edge, as the kit's models expect
+xm1a D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1b D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1c D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1d D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1e D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1f D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1g D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm1h D1 VG S INN sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2a D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2b D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2c D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2d D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2e D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2f D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2g D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
+xm2h D2 VG S INP sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=5.8 ad=6.525 ps=41.16 pd=46.31
 
 * self-cascode loads, m = 4 between top and bottom W/L
 * composite W/L near 128 puts the diode at 0.2 V in tt and 0.25 V at slow_cold, so M1 keeps 100 mV
@@ -72,7 +72,8 @@ xqr2 QM QFG QFG PBIAS sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=
 xqs QFG PORB PBIAS PBIAS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * miller compensation, top plate on the high-impedance side
-* 0.5 pF doubles the loop gain at 20 Hz over 1 pF, and the load pole stays far above the crossing
-xcc1 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 0.5 pF doubles the loop gain at 20 Hz over 1 pF, and the load pole stays far above the crossing;
+* drawn at 15 um, since the core's wiring adds about 50 fF between D2 and OUT
+xcc1 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends

@@ -175,11 +175,13 @@ def trunk(x, y1, y2):
     rect("met3", x - TRUNK / 2, min(y1, y2) - 0.25, x + TRUNK / 2, max(y1, y2) + 0.25)
 
 
-# input pair island: outer strips on S, drains on D, body strip on the input
+# input pair island: outer strips on D, common source between, body strip on the input
+# the outer strips' long field edges go to the drains, whose junctions are reverse biased, and not
+# to S, whose junction conducts forward at 70 C and sets the input nodes' resistance there.
 # the dummies are poly on field beside the row, not devices: a dummy device with its source and
 # drain both on S makes Magic put the whole S net's junction area on it, in one well's body
 PAIR_GATE = (2.0, "top")
-PAIR_PARTS = ["S"] + [PAIR_GATE, "D", PAIR_GATE, "S"] * 8
+PAIR_PARTS = ["D"] + [PAIR_GATE, "S", PAIR_GATE, "D"] * 8
 PAIR_ROW = sum(part[0] if isinstance(part, tuple) else DIFF for part in PAIR_PARTS)
 DUMMY_LENGTH = 0.5
 DUMMY_SPACE = 0.1
@@ -205,7 +207,7 @@ def pair_island(x, y, mirrored):
 
     source, drain = (base + 7.4, base + 7.4 + BUS), (base + 2.0, base + 2.0 + BUS)
     for low, high in (source, drain):
-        rect("met2", 0.18, low, 0.18 + PAIR_ROW, high)
+        rect("met2", 0.08, low, 0.28 + PAIR_ROW, high)
     for x_strip, net, _ in diffs:
         bus_vias(x_strip, *(source if net == "S" else drain))
     found = {"body": span(body[1], body[3]), "bar": span(*bar), "S": span(*source), "D": span(*drain),
@@ -230,6 +232,8 @@ RIGHT = {"D1": 98.85, "D2": 99.85, "S": 100.85, "VDD": 101.85, "PBIAS": 102.85}
 RING_X = (4.6, 97.85)
 RING_BOTTOM = 17.0
 CC_AT, CQ_AT = (5.4, 0.4), (23.2, 6.2)
+# Cc is drawn 15 um a side: about 50 fF of wiring between D2 and OUT makes up the 0.5 pF
+CC_SIDE = 15.0
 PULL_UP_AT = (35.7, 12.7)
 PBIAS_WELL = (35.2, 11.2)
 
@@ -385,13 +389,13 @@ for x in (resistor_diffs[-1][0], tie_diffs[0][0]):
     rect("met1", x - 0.13, well_y - 0.5, x + 0.13, qfg_bar[1])
 
 # Cc and Cq share their D2 top plates in met4
-mim(*CC_AT, 15.8)
+mim(*CC_AT, CC_SIDE)
 mim(*CQ_AT, 10.0)
 cc_x, cc_y = CC_AT
 cq_x, cq_y = CQ_AT
 rect("met4", LEFT["D2"] - 0.25, 7.6, cq_x + 1.0, 8.4)
 vias("via3", LEFT["D2"] - 0.15, 7.7, LEFT["D2"] + 0.15, 8.3)
-rect("met3", cc_x + 6.5, cc_y + 15.8, cc_x + 8.5, out_y + out_bus["OUT"][1])
+rect("met3", cc_x + 6.5, cc_y + CC_SIDE, cc_x + 8.5, out_y + out_bus["OUT"][1])
 vias("via2", cc_x + 6.6, out_y + out_bus["OUT"][0] + 0.04, cc_x + 8.4, out_y + out_bus["OUT"][1] - 0.04)
 qfg = sum(qfg_bar) / 2
 rect("met3", cq_x + 10.0, qfg - 0.6, cq_x + 11.3, qfg + 0.6)
