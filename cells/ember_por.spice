@@ -32,8 +32,10 @@ xdp SENSE RAMP FEED VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2
 * a weak standard-VT nfet, so the trip point sits near 0.4 V at 0.65 V and 0.55 V at 1.0 V
 * l is held to 15 because the kit's ss card is not valid at l=20 (negative pclm)
 xdn SENSE RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* latch
-xdl SENSE PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* latch, enabled by RAMP: early in the supply ramp, before the bias is up, PORB's weak pull-up
+* can rise while SENSE is low, and the latch must not hold that state
+xdl SENSE PORB LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xde LATCH RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * outputs
 * weak pull-up and wide pull-down, so that the pull-up's leakage at ff and 70 C cannot lift

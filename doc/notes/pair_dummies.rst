@@ -22,7 +22,8 @@ Fix
    The dummies are now poly lines on field beside each finger row, 0.5 um long and 0.1 um from
    the last diffusion, which keep the outer gates' surroundings without forming devices. Every
    finger now carries its own half of each shared strip and the outer finger the whole outer
-   strip: 52.2 um2 of S junction and 46.4 um2 of D junction a side, the figures that the
-   schematic and the noise bench's junction replica now use. The wells shrank to
-   37.29 x 10.92 um a island. With this drawing the extracted core gives OUT within 7.6 mV of
-   mid-rail at the three corners (same bench and command).
+   strip. With the common source still on the outer strips, the extracted core gave OUT within
+   7.6 mV of mid-rail at the three corners (same bench and command). The outer strips now carry
+   the drains (doc/notes/servo_margin_drawn_junctions.rst): 46.4 um2 of S junction and
+   52.2 um2 of D junction a side, the figures that the schematic and the noise bench's junction
+   replica use. Each well island is 37.29 x 10.92 um.
