@@ -61,12 +61,13 @@ xcinn14 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn15 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn16 INN BRN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Cin is sixteen 30 um plates, about 29 pF, and Cf 11.43 um, about 270 fF: the kit adds 0.15 um
-* to each plate edge, and Cin/Cf near 108 centres the 20 Hz gain near 40 dB over the corners.
+* Cin is sixteen 30 um plates, about 29 pF, and Cf 11.17 um, about 260 fF: the kit adds 0.15 um
+* to each plate edge, and Cin/Cf near 112 centres the 20 Hz gain, with the drawn core's loop gain,
+* between 39.5 dB at slow_cold and 40.7 dB at fast_hot.
 * 29 pF rather than 20 pF lowers the input bias zero, which at fast_hot lies just below the
 * servo's crossing (doc/notes/servo_crossing.rst)
-xcfp INP VREF sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
-xcfn INN OUT sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
+xcfp INP VREF sky130_fd_pr__cap_mim_m3_1 w=11.17 l=11.17
+xcfn INN OUT sky130_fd_pr__cap_mim_m3_1 w=11.17 l=11.17
 
 * the INP stack's wells both on VREF; the INN stack's half at OUT in a well on OUT (see above)
 xstackp INP VREF VREF VREF VSS ember_fb_stack
