@@ -6,7 +6,7 @@ TEMP ?=
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup sim yield test check pytest layout layout-png extract model datasheet clean gmin-check powerup crossings
+.PHONY: setup sim yield test check pytest layout layout-png extract model datasheet clean gmin-check powerup crossings crossings-table
 
 setup: build/.setup
 
@@ -64,12 +64,21 @@ powerup: setup
 	signoff sim $(CONFIG) powerup --corner $(CORNER) $(AT)
 
 # the crossings of the specification's ranges, outside CI, recorded in doc/crossings.rst;
-# missed rows are expected here and do not stop the next group
+# missed rows are expected here and do not stop the next group. crossings-table prints each
+# group's values as the tables of that record
 CROSSINGS := signoff/crossings/ember_bridge.toml
 CROSSING_BENCHES := ac noise loop loop_replica loop_servo startup tran powerup
+CROSSING_GROUPS := mixed ff_passives_high slow_cold fast_hot
 
 crossings: setup layout
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ss_passives_low,sf_low_supply,fs_low_supply --at temp=0,70 --out build/crossings/mixed
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_passives_high --at vdd=0.65,1.0 --out build/crossings/ff_passives_high
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=0.65,1.0 --out build/crossings/slow_cold
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=0.65 --out build/crossings/fast_hot
+	$(MAKE) crossings-table
+
+crossings-table:
+	for group in $(CROSSING_GROUPS); do \
+	  echo "$$group"; \
+	  $(PYTHON) scripts/crossings_table.py --limits signoff/ember_bridge.limits.toml signoff/ember_bridge.toml $(CROSSINGS) -- build/crossings/$$group/spec/values.csv || exit 1; \
+	done

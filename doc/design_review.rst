@@ -6,8 +6,10 @@ cases I1 to I3. When the DC path was rebuilt, a third reading of its plan added 
 P6 are the faults that simulation of the first cut found in its DC path. Each finding below has
 its failing case, its severity, the fix taken and the test or run that covers it. "Pending" means
 that the covering row runs and prints its figure but is not met yet, and stands in
-signoff/pending. Figures are from the schematic, in the sign-off run (``signoff run
-signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry says otherwise.
+signoff/pending. L1 to L3 came with the drawn core, and X1 and X2 from the crossing runs
+(doc/crossings.rst). Figures are from the sign-off run (``signoff run
+signoff/ember_bridge.toml``) of 2026-12-25 on this revision, with the OTA core extracted and the
+other blocks as schematics, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - blocks f_low
      - Cin = 20 pF, Cf near 200 fF, stacks of 16 minimum-drain pfet_01v8_hvt devices; Cin is now
        about 29 pF with Cf about 270 fF (D1). The stacks' wells sit on driven nodes (I2, P6).
-     - f_low row at every corner. Met: 0.152 Hz at fast_hot, where the servo sets it
+     - f_low row at every corner. Met: 0.201 Hz at fast_hot, where the servo sets it
        (doc/notes/servo_crossing.rst).
    * - R2
      - slow_cold with mismatch: the input wells reach S and the drains through junctions far larger
@@ -34,8 +36,8 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
        was rebuilt (D1 to D4, P1 to P6): a bias-timed integrator on OUT and VREF steering a
        correction current between D1 and D2.
      - yield row at slow_cold, 0 and 70 C, OUT's DC from a power-up transient in every sample:
-       38 of 40 at 0 C and 37 of 40 at 70 C, met. vin_dc_mv printed by the ac bench (-7.3 mV at
-       slow_cold). Row servo_phase_margin, met (50.9 degrees worst, fast_hot).
+       33 of 40 at 0 C, missed and pending (L3), and 37 of 40 at 70 C, met. vin_dc_mv printed by the ac bench (-10.9 mV at
+       slow_cold). Row servo_phase_margin, pending (41.2 degrees at fast_hot, L2).
    * - R3
      - every corner: ngspice's default gmin of 1 pS is larger than the stacks and the wells.
      - blocks f_low and yield as measured
@@ -49,19 +51,19 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - Two-stage error amplifier whose pfet common-source output stage has an nfet sink that reaches
        50 mV.
      - vg_mv printed by the ac bench: 63 mV at slow_cold. The source_bulk row is met at every
-       corner and at 0.65 V and 1.0 V (77.5 mV worst, fast_hot at 1.0 V).
+       corner and at 0.65 V and 1.0 V (72.7 mV worst, fast_hot at 1.0 V).
    * - R5
      - slow_cold: a replica on 1/k of the tail runs at twice M1's density and costs M1 headroom.
      - risks gain and thd
      - Replica fed 1/(2k) of the tail (2.5 nA for one of eight fingers); its drain also sits on an
        eighth of a load so that its drain bias matches the pair's.
-     - gain and thd rows at slow_cold; met (39.49 dB in ac, 0.53 % and 0.64 % THD at 0 and 70 C).
+     - gain and thd rows at slow_cold; met (39.51 dB in ac, 0.54 % and 0.67 % THD at 0 and 70 C).
    * - R6
      - fast_hot: BSIM4 .noise has no junction shot noise, which adds 20 to 40 uV at Cin = 10 pF.
      - risks noise, bench blind
      - Cin = 20 pF and a noise-only injector of 2qI at each input, sized from the operating point's
        junction currents.
-     - noise row at every corner, irn_uv with the injector and irn_device_uv without. Met (18.3 uV
+     - noise row at every corner, irn_uv with the injector and irn_device_uv without. Met (20.9 uV
        worst, fast_hot).
    * - R7
      - 0.65 V, 70 C, 300 mV peak to peak: a self-cascode output device needs about 190 mV and only
@@ -71,7 +73,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
        load composite with m = 4 (about 165 mV at 70 C) to remove the second stage's systematic
        offset (doc/notes/second_stage_offset.rst).
      - thd row at 0.65 V, 0 and 70 C, every corner, read after 10 s of a record from the supply
-       ramp. Met: 0.74 % worst, fast_hot at 70 C; a 20 s record of the circuit before its last
+       ramp. Met: 0.98 % worst, fast_hot at 70 C; a 20 s record of the circuit before its last
        two changes read the same THD as the 10 s one within 0.003 % at fast_hot and slow_cold,
        0.65 V, 70 C (tran bench, schematic).
    * - R8
@@ -80,7 +82,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - risks f_high and startup
      - R re-derived from simulation: 6.7 MOhm gives 9.98 nA at tt, because the kit's slope factor
        exceeds its body factor and about 64 mV falls across R. The startup bench prints i_final_na.
-     - startup row, met at every corner (0.97 ms worst); f_high row, met at every corner (229 Hz
+     - startup row, met at every corner (0.98 ms worst); f_high row, met at every corner (228 Hz
        worst, slow_cold).
    * - R9
      - documentation: VREF's 50 MOhm with 5 pF is a pole near 640 Hz, and the MIM total was under-counted.
@@ -96,7 +98,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
        rebuilt (D2 and doc/notes/power_up_latch.rst): a power-on pulse ties INN to OUT and INP to
        VREF, so Cf holds no charge at release and the servo starts from its midpoint.
      - row power_on_settling (powerup bench, 600 s from a 1 ms ramp, -10 and +10 mV, 0 and 70 C):
-       met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s. Closed.
+       met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.5 mV of VDD/2 at 600 s. Closed.
    * - I2
      - 70 C: the servo twins' own wells leak through their stacks and pull both sense nodes to VSS,
        so the gm cell turns off.
@@ -104,8 +106,8 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - Confirmed in simulation at tt and fast_hot for stacks with a well on each inner node. The
        twins were removed with the first cut's servo; the rebuilt servo senses OUT and VREF at
        gates, and every well sits on a driven node (doc/notes/stack_wells.rst).
-     - the ac bench prints servo_state_mv, the state's DC against its midpoint (-12.3 to 14.5 mV
-       over the three corners, schematic); rows output_dc and power_on_settling.
+     - the ac bench prints servo_state_mv, the state's DC against its midpoint (-18.7 to -0.2 mV
+       over the three corners); rows output_dc and power_on_settling.
    * - I3
      - The replica gate loop, compensated only at VG, has about 15 degrees of phase margin, and no
        bench breaks it.
@@ -113,7 +115,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - Confirmed: 23.9 degrees at tt. The error amplifier's second stage now runs at 10 nA under its
        Miller capacitor, giving 64.7 degrees (doc/notes/replica_loop_margin.rst).
      - the loop_replica bench breaks the loop at VG; row replica_phase_margin at 55 degrees, met
-       at every corner (65.8 degrees worst, tt).
+       at every corner (64.9 degrees worst, tt).
    * - D1
      - ff, 70 C, capacitors low: with the input bias resistance near 118 GOhm the bias zero sits
        near 0.075 Hz, and a servo crossing at three times it would put f_low above 0.3 Hz; there
@@ -122,7 +124,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - The servo crossing is set near 0.1 to 0.25 Hz, not from the bias zero; Cin is about 29 pF
        with Cf about 270 fF, the plan's first remedy, which lowers the bias zero; the replica
        gives 1.3 times the input wells' leakage, not 1.5.
-     - rows f_low (0.152 Hz at fast_hot, at most 0.3) and servo_phase_margin (50.9 degrees at
+     - rows f_low (0.201 Hz at fast_hot, at most 0.3) and servo_phase_margin (41.2 degrees at
        fast_hot); servo_crossing misses at tt and fast_hot (doc/notes/servo_crossing.rst,
        pending).
    * - D2
@@ -131,11 +133,11 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - blocks power_on_settling
      - The pulse (ember_por, about 34 ms at tt) ties INN to OUT through a T switch whose middle
        is held at VREF once released, and INP to VREF, so the OTA is a follower while it lasts.
-     - row power_on_settling at every corner, both offsets, 0 and 70 C: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s.
+     - row power_on_settling at every corner, both offsets, 0 and 70 C: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.5 mV of VDD/2 at 600 s.
    * - D3
      - 70 C: a servo near 50 fA is below its state node's junction leakage and saturates.
      - risks yield and thd at 70 C
-     - The sense tails are about 1.3 pA at tt (0.88 pA at slow_cold, 2.05 pA at fast_hot), from
+     - The sense tails are about 1.3 pA at tt (0.88 pA at slow_cold, 1.81 pA at fast_hot), from
        the PBIAS unit divided by 7, 40 and 32 with each mirror's units as long as its diode; the
        state capacitor is 40 pF and its reset switch has a matched twin held off.
      - servo_state_mv printed by the ac bench at every corner; yield at 70 C from transients
@@ -145,14 +147,14 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
        bridge offset, so only the OTA's offset reaches the pair.
      - minor
      - Range stated as the OTA's offset. A step larger than the range decays through R_b C_tot.
-     - stretch row recover (recover bench, 2 mV and 20 mV steps held 0.3 s): 0.0009 to 0.43 s after a 2 mV step, 0.0019 to 3.53 s after a 20 mV step (3.53 s at fast_hot, over its 3 s).
+     - stretch row recover (recover bench, 2 mV and 20 mV steps held 0.3 s): 0.0009 to 0.63 s after a 2 mV step, 0.0019 to 2.89 s after a 20 mV step.
    * - P1
      - First cut, power-up: OUT at a rail 1800 s after a 1 ms ramp at tt, slow_cold and fast_hot,
        9 cases of 9; the servo's sense nodes charged unequally from 0 V and latched it.
      - blocks use after power-up
      - Rebuilt DC path: bias-timed integrator, power-on pulse, wells on driven nodes
        (doc/notes/power_up_latch.rst).
-     - row power_on_settling: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.3 mV of VDD/2 at 600 s.
+     - row power_on_settling: met at every corner, 0.024 s worst (slow_cold, 0 C), OUT within 13.5 mV of VDD/2 at 600 s.
    * - P2
      - First cut, tt: a 2 mV differential bridge artefact of 0.3 s sent OUT to the low rail within
        80 s; the twins' wells took their DC through the junction at the driven end and
@@ -160,7 +162,7 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - blocks use with motion artefacts
      - The servo senses OUT at gates, with no well on a swinging end; every well is on a driven
        node.
-     - stretch row recover: 0.0009 to 0.43 s after a 2 mV step, 0.0019 to 3.53 s after a 20 mV step (3.53 s at fast_hot, over its 3 s).
+     - stretch row recover: 0.0009 to 0.63 s after a 2 mV step, 0.0019 to 2.89 s after a 20 mV step.
    * - P3
      - First cut: the servo_sense row printed only the difference of the twins' drops; each sense
        node sat about 34 mV below its driven end.
@@ -175,13 +177,13 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
      - blocks stability
      - Single-integrator servo with the correction pair on the first stage; the powerup post
        fails any saved node more than 0.1 V outside the rails.
-     - row servo_phase_margin (at least 45 degrees at every corner: 50.9 worst, fast_hot); row
+     - row servo_phase_margin (at least 45 degrees at every corner: 41.2 at fast_hot, pending, L2); row
        power_on_settling, whose bench checks 21 nodes against the rails for 600 s.
    * - P5
      - First cut, slow_cold: f_low of 0.00012 Hz, a 20 minute time constant for recovery at 0 C.
      - blocks recovery at 0 C
      - The servo sets the lower corner through a bias current.
-     - row f_low_min (at least 0.05 Hz): 0.122 Hz at slow_cold.
+     - row f_low_min (at least 0.05 Hz): 0.105 Hz at slow_cold.
    * - P6
      - First cut: the INN stack's OUT-end junction forward-biased into its VREF well with OUT at
        either rail and pulled VREF up 5.2 mV during the latch.
@@ -191,3 +193,37 @@ signoff/ember_bridge.toml``) of 2026-12-25 on this revision, unless the entry sa
        at fast_hot).
      - row stack_junction (current into VREF with OUT swept from rail to rail, at most 10 pA):
        0.127 pA at fast_hot.
+   * - L1
+     - Drawn core, every corner: dummy devices with source and drain on S made Magic put the whole
+       S net's junction on one dummy in an INP well; INP took about 104 fA more than INN at tt
+       and OUT sat 368 mV above mid-rail.
+     - blocks function
+     - Poly dummies on field, no dummy devices (doc/notes/pair_dummies.rst).
+     - LVS of ember_ota_core; row output_dc on the extracted core at every corner.
+   * - L2
+     - Drawn core, fast_hot: the schematic's pair perimeters were under the device width, so the
+       pair had no sidewall junction; drawn, the forward-biased source junction sets the input
+       nodes' resistance at 70 C and the servo's margin fell to 32.5 degrees.
+     - risks the servo's settling at 70 C
+     - Drains on the outer strips; schematic junctions as drawn. Still under 45 degrees after
+       three attempts (doc/notes/servo_margin_drawn_junctions.rst).
+     - row servo_phase_margin: pending, 41.2 degrees at fast_hot.
+   * - L3
+     - Drawn core, slow_cold with mismatch: the extracted core's lower loop gain moved the gain to
+       39.2 dB and 15 of 40 samples fell out of the yield at 0 C.
+     - blocks yield
+     - Cf of 11.17 um, which centres the gain between the corners.
+     - row yield at slow_cold: 33 of 40 at 0 C, missed and pending (doc/notes/yield_drawn_core.rst), 37 of 40 at 70 C.
+   * - X1
+     - fs, 0.65 V, 0 and 70 C: the servo's correction pair falls into triode (its source 12 mV
+       above D1), its state runs to the end of its range, the gain drops to 37.1 dB and at 70 C
+       OUT sits 68 mV high with 9.7 % THD.
+     - blocks function at fs
+     - Not mended (doc/notes/correction_pair_skew.rst).
+     - Crossing runs (doc/crossings.rst); pending as crossing_fs_low_supply.
+   * - X2
+     - sf, 0.65 V, 70 C: the power-on pulse never formed, because its latch held the early state
+       of the supply ramp, and OUT took 5.7 s to settle.
+     - blocks power_on_settling at sf
+     - Latch enabled by the ramp (doc/notes/power_on_pulse.rst).
+     - Crossing runs: pulse of 21.4 ms and settling in 1.24 s at sf, 0.65 V, 70 C.

@@ -1,0 +1,28 @@
+Yield with the drawn core
+=========================
+
+Failure
+   With the extracted core in the chain, 25 of 40 mismatch samples passed at slow_cold, 0.65 V
+   and 0 C (sign-off run of revision cbb53db), against 38 of 40 on the
+   schematic of revision 6819c94. Most of the misses were samples whose gain lay just under
+   39 dB.
+
+Cause
+   At slow_cold the main loop's gain at 20 Hz is about 5.5 and nearly real, because 20 Hz lies
+   close to the OTA's dominant pole there, so the closed-loop gain sits about 1.4 dB under
+   Cin/Cf. The extracted core's open-loop gain at 20 Hz is 1.4 dB lower than the schematic's
+   (core_gain, 55.4 dB against 56.9 dB), which took the nominal gain at slow_cold from 39.4 dB to
+   39.2 dB, and mismatch spreads it by a few tenths of a dB.
+
+Fix
+   Cf of 11.17 um in place of 11.43 um centres the gain between 39.5 dB at slow_cold and
+   40.7 dB at fast_hot (ac bench). In the full sign-off run of revision 86fc030, 33 of 40
+   samples pass at 0 C: three miss on gain (38.82 to 38.93 dB) and four on OUT's DC (171 to
+   318 mV, all above mid-rail), where the sample's offset exceeds what the servo's 1.4 nA
+   correction can take back.
+
+Status
+   Missed at 0 C and listed in signoff/pending. Two changes are left for the next revision: more
+   open-loop gain at 20 Hz at slow_cold, and a correction tail larger by 1.4 with the sense
+   divider larger by the same factor, which widens the servo's range without moving its
+   crossing.

@@ -67,57 +67,101 @@ The n-well to substrate diodes use the project model in cells/ember_nwell.model,
 kit's ps2nw card. Every deck runs at `gmin=1e-15` (doc/gmin_check.rst), and the long transient
 records use `method=gear trtol=1 abstol=1e-15` (doc/notes/transient_method.rst).
 
+## Layout
+
+The OTA core, the block that holds the matching, is drawn by layout/ember_ota_core.py with
+klayout.db and is simulated from its extracted netlist in every bench; the other blocks are
+still schematics. The input pair is a cross-quad of four n-well islands (INN, INP over INP, INN),
+each island 16 fingers of w = 10 um, l = 2 um with the drains on the outer strips and poly
+dummies beside each row, and each well tied to its input by its own n-tap strip. The
+self-cascode loads are interdigitated in one substrate ring with the output nfets below them,
+and Cc and the floating gate's capacitor sit side by side at the lower left.
+
+![ember_ota_core](doc/ember_ota_core.png)
+
+| Figure | Value |
+|---|---|
+| Size | 102.80 x 68.87 um, 7079 um2 (ember_ota_core.area_um2) |
+| Wiring capacitance, extracted | 1054 fF (ember_ota_core.wiring_fF) |
+| Input well, each side | two islands of 37.29 x 10.92 um, 814 um2 |
+| Input pair junctions, each side | S 46.4 um2, D 52.2 um2 |
+
+signoff/ember_ota_core.toml holds the core alone: DRC in the kit's KLayout deck and Magic's
+rules, LVS by netgen, capacitance-only extraction, and one row on the extracted core,
+core_gain, its open-loop gain at 20 Hz into the 2 pF load with its own bias, reference and gate
+loop (benches/core.sp), at least 55 dB, a loop gain of 5 with the feedback factor of 1/108.
+The core's estimated wire loads are gone from its schematic, and its PBIAS well's diode to
+substrate sits in ember_bias, because Magic extracts no well diode. The input wells' diodes in
+ember_fb take the drawn areas. Magic's netlist has 96 fF from each input to VSS, which includes
+the wells' capacitance that these diodes also carry, so part of it is counted twice; 96 fF
+against Cin of 29 pF moves the gain by under 0.03 dB. The noise bench sizes its
+junction shot-noise injector from a replica of the drawn pair's junctions held at the core's own
+node voltages, since the extracted devices have no names to probe.
+
 ## Results
 
-Figures from the sign-off run of 2026-12-25 on this revision (`signoff run
-signoff/ember_bridge.toml`), all from the schematic: no block is drawn or extracted yet. Corners
-are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss, 0.65 V, 0 C, res and cap high;
-fast_hot: ff, 1.0 V, 70 C, res and cap low). THD is at 0.65 V and yield at slow_cold and 0.65 V,
-at the temperature shown; source_bulk is the worse of 0.65 V and 1.0 V; power_on_settling is the
-worst of -10 and +10 mV bridge offset at 0 and 70 C.
+The extracted columns come from the sign-off run of 2026-12-25 on this revision (`signoff run
+signoff/ember_bridge.toml`), with the OTA core simulated from its extracted netlist and every
+other block from its schematic. The schematic columns come from `signoff sim
+signoff/ember_bridge.toml tran ac noise loop loop_replica loop_servo startup --corner
+tt,slow_cold,fast_hot --schematic --samples 0` on the same revision, in which the core is its
+schematic without estimated wire loads; the mismatch, powerup and recover benches were not run
+on the schematic. Corners are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss,
+0.65 V, 0 C, res and cap high; fast_hot: ff, 1.0 V, 70 C, res and cap low). THD is at 0.65 V and
+yield at slow_cold and 0.65 V, at the temperature shown; source_bulk is the worse of 0.65 V and
+1.0 V; power_on_settling is the worst of -10 and +10 mV bridge offset at 0 and 70 C.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_tt: 20 Hz tone gain, tran | 39 to 41 dB | 40.31 | | | met |
-| function: 20 Hz tone gain, tran | 39 to 41 dB | 40.31 | 39.41 | 40.29 | met |
-| gain: midband gain, ac | 39 to 41 dB | 40.31 | 39.49 | 40.29 | met |
-| f_low: lower -3 dB corner | at most 0.3 Hz | 0.147 | 0.103 | 0.152 | met |
-| f_high: upper -3 dB corner | at least 150 Hz | 311 | 229 | 438 | met |
-| source_bulk: pair source above input, mV | at most 100 | 60.5 | 59.8 | 77.5 | met |
-| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.3 | 16.0 | 18.3 | met |
-| thd at 0 C, % | at most 1 | 0.51 | 0.53 | 0.39 | met |
-| thd at 70 C, % | at most 1 | 0.38 | 0.64 | 0.74 | met |
-| phase_margin: main loop, 2 pF load, deg | at least 55 | 91.3 | 96.7 | 91.8 | met |
-| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.64 | 0.97 | 0.50 | met |
-| yield at 0 C | at least 0.9 | | 0.95 (38 of 40) | | met |
-| yield at 70 C | at least 0.9 | | 0.925 (37 of 40) | | met |
-| supply_current at 0.8 V, 27 C, nA | at most 200 | 118.7 | | | met |
-| model_noise: model against transistors | at most 15 % | | | | pending: no model yet |
-| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | 36.69 | | missed; a stretch row gates nothing |
-| replica_phase_margin (project), deg | at least 55 | 65.5 | 69.3 | 66.1 | met |
-| servo_phase_margin (project), deg | at least 45 | 85.7 | 90.1 | 50.9 | met |
-| servo_crossing (project), Hz | 0.09 to 0.15 | 0.158 | 0.103 | 0.239 | missed, out of reach after three attempts (pending) |
-| f_low_min (project), Hz | at least 0.05 | 0.147 | 0.103 | 0.152 | met |
-| output_dc (project), mV | within 60 | 2.3 | 6.6 | 3.7 | met |
-| stack_junction (project), pA | at most 10 | 0.0015 | 0.0007 | 0.127 | met |
-| power_on_settling (project), s | at most 3 | 0.0052 | 0.024 | 0.0045 | met |
-| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.62 | 0.0011 / 0.0019 | 0.43 / 3.53 | 20 mV at fast_hot missed; gates nothing |
+| Row | Limit | extracted tt | extracted slow_cold | extracted fast_hot | schematic tt / slow_cold / fast_hot | Status |
+|---|---|---|---|---|---|---|
+| function_tt: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | | | 40.68 (tt) | met |
+| function: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | 39.44 | 40.66 | 40.68 / 39.74 / 40.66 | met |
+| gain: midband gain, ac, dB | 39 to 41 | 40.54 | 39.51 | 40.66 | 40.69 / 39.84 / 40.66 | met |
+| f_low: lower -3 dB corner, Hz | at most 0.3 | 0.150 | 0.105 | 0.201 | 0.153 / 0.107 / 0.200 | met |
+| f_high: upper -3 dB corner, Hz | at least 150 | 298 | 228 | 412 | 320 / 237 / 448 | met |
+| source_bulk: pair source above input, mV | at most 100 | 62.2 | 63.2 | 72.7 | 60.0 / 59.7 / 72.5 | met |
+| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.4 | 16.1 | 20.9 | 15.4 / 16.0 / 20.8 | met |
+| thd at 0 C, % | at most 1 | 0.54 | 0.54 | 0.42 | 0.61 / 0.63 / 0.46 | met |
+| thd at 70 C, % | at most 1 | 0.40 | 0.67 | 0.98 | 0.42 / 0.73 / 0.99 | met |
+| phase_margin: main loop, 2 pF load, deg | at least 55 | 92.4 | 99.6 | 92.0 | 91.3 / 97.0 / 92.0 | met |
+| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.64 | 0.98 | 0.49 | 0.64 / 0.97 / 0.50 | met |
+| yield at 0 C | at least 0.9 | | 0.825 (33 of 40) | | not run | missed, pending |
+| yield at 70 C | at least 0.9 | | 0.925 (37 of 40) | | not run | met |
+| supply_current at 0.8 V, 27 C, nA | at most 200 | 118.7 | | | 118.7 (tt) | met |
+| model_noise: model against transistors | at most 15 % | | | | | pending: no model yet |
+| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | no value | | 37.02 at slow_cold | no DC operating point in the ac deck at 0.55 V; a stretch row gates nothing |
+| replica_phase_margin (project), deg | at least 55 | 64.9 | 68.7 | 65.5 | 65.6 / 69.3 / 66.2 | met |
+| servo_phase_margin (project), deg | at least 45 | 85.4 | 90.1 | 41.2 | 85.7 / 90.1 / 41.1 | missed at fast_hot, pending |
+| servo_crossing (project), Hz | 0.09 to 0.15 | 0.164 | 0.103 | 0.311 | 0.165 / 0.107 / 0.311 | missed, out of reach after three attempts (pending) |
+| f_low_min (project), Hz | at least 0.05 | 0.150 | 0.105 | 0.201 | 0.153 / 0.107 / 0.200 | met |
+| output_dc (project), mV | within 60 | 2.3 | 5.8 | 3.7 | 2.3 / 6.6 / 3.7 | met |
+| stack_junction (project), pA | at most 10 | 0.0015 | 0.0007 | 0.127 | 0.0015 / 0.0007 / 0.127 | met |
+| power_on_settling (project), s | at most 3 | 0.0052 | 0.024 | 0.0045 | not run | met |
+| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.65 | 0.0011 / 0.0019 | 0.63 / 2.89 | not run | met; gates nothing |
 
-The run ends in SIGNOFF OPEN: what fails stands in signoff/pending with its reason. Read with it:
+The core's own configuration, signoff/ember_ota_core.toml, passes DRC, LVS and its row core_gain
+on the extracted core: 62.2 dB at tt, 55.4 dB at slow_cold and 64.1 dB at fast_hot, at least
+55 dB (`signoff run signoff/ember_ota_core.toml`, same day).
 
+The sign-off run ends in SIGNOFF OPEN: what fails stands in signoff/pending with its reason. Read
+with it:
+
+- Drawing the core changed three things. The pair's source junctions, which the schematic had
+  left without sidewalls, now set the input nodes' resistance at 70 C, so the servo's margin at
+  fast_hot fell under its 45 degrees (doc/notes/servo_margin_drawn_junctions.rst). The
+  extracted core's gain at 20 Hz at slow_cold is 55.4 dB, against 56.9 dB for the schematic
+  before it was drawn (core bench); Cf of 11.17 um makes up for that in the nominal gain, but not
+  in every mismatch sample at 0 C (doc/notes/yield_drawn_core.rst). And the dummies of the first drawing shifted junction
+  leakage between the inputs (doc/notes/pair_dummies.rst), which the poly dummies removed.
 - The servo's crossing follows its bias current, the state capacitor and the main loop's noise
-  gain, and spreads by about 2.3 over the corners, so it cannot sit inside 0.09 to 0.15 Hz
+  gain, and spreads by about three over the corners, so it cannot sit inside 0.09 to 0.15 Hz
   everywhere (doc/notes/servo_crossing.rst). The lower corner it sets meets both of its rows.
-- The servo's phase margin at fast_hot, 50.9 degrees, is its smallest: there the input bias
-  zero, set by the pair's source-to-well junction at 70 C, lies just below the crossing.
-- After a bridge step larger than the servo's range the input nodes recover through their bias
-  path; a 20 mV step at fast_hot takes 3.5 s.
-- Other printed figures (ac bench): the servo's state sits -1.2 mV (tt), +14.5 mV (slow_cold)
-  and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at slow_cold and
-  1.81 pA at fast_hot, 16 times the state node's 0.11 pA leakage there; the input bias
-  resistance from the bias devices' conductance is 9800 GOhm at slow_cold; the power-on pulse
-  ends 34.1 ms (tt), 40.5 ms (slow_cold) and 22.6 ms (fast_hot) after the start of the supply
-  ramp (startup bench, por_ms).
+- The crossings of the specification's ranges outside these corners are recorded in
+  doc/crossings.rst; fs at 0.65 V fails several rows and stands in signoff/pending.
+- Other printed figures (ac bench, extracted core): the servo's state sits -0.2 mV (tt),
+  -18.7 mV (slow_cold) and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at
+  slow_cold and 1.81 pA at fast_hot; the input bias resistance from the bias devices'
+  conductance is 11,300 GOhm at slow_cold; the power-on pulse ends 22.6 ms (fast_hot) to 40.5 ms
+  (slow_cold) after the start of the supply ramp (startup bench, por_ms).
 
 ## Set-up and use
 
@@ -133,8 +177,11 @@ make test         # known-answer tests of the measurement scripts, then signoff 
 are those of signoff/ember_bridge.limits.toml: tt, slow_cold, fast_hot). `make yield` runs the 40
 fixed-seed mismatch samples at the slow corner at 0 C and 70 C, `make powerup CORNER=...` the
 power-up bench at one corner, and `make gmin-check` repeats the recorded run of
-doc/gmin_check.rst. The targets `make layout`, `make extract`, `make model` and `make datasheet`
-are not built yet and fail with a message.
+doc/gmin_check.rst. `make layout` draws the OTA core into build/gds/ember_ota_core.gds,
+`make extract` runs DRC, LVS, extraction and the core's own row on it (`signoff run
+signoff/ember_ota_core.toml`), `make layout-png` redraws doc/ember_ota_core.png from the GDS, and
+`make crossings` runs the benches at the crossings of doc/crossings.rst, outside CI. The targets
+`make model` and `make datasheet` are not built yet and fail with a message.
 
 The Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest, klayout).
 
@@ -166,17 +213,25 @@ from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv
 state's DC against its midpoint, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
 resistance from the bias devices' conductance.
 
-Two planted faults are patches applied to a copy of ember_ota_core: tests/faults/well_to_source.patch
-ties one input device's well to its source and must fail function_tt, which it does, and
-tests/faults/miller_node.patch returns the Miller capacitor to the mirror's diode node and is
-aimed at phase_margin, as the plan aims it. With that slip the main loop gain's phase leads by
-about 94 degrees at its crossing, the loop post refuses to call that a margin, and signoff does
-not count a row with no value as caught; the midband gain in the ac bench does not move, and the
-10 s tran record of function_tt with the loop oscillating did not finish in 25 minutes. The fault
-stands in signoff/pending as not caught.
+Three planted faults are patches applied to a copy of the project. The two circuit faults change
+the core's schematic and its layout script alike, so the copy's drawn core still matches and its
+extraction is what the benches simulate.
+
+| Fault | Slip | Aimed at | Caught |
+|---|---|---|---|
+| tests/faults/well_to_source.patch | the INP device's wells tied to its own source, as in a gate-driven cell | spec:function_tt | yes |
+| tests/faults/miller_node.patch | Cc returned to D1, the mirror's diode node | spec:phase_margin | no, listed in signoff/pending |
+| tests/faults/merged_wells.patch | the upper INN and INP well islands drawn touching | lvs of ember_ota_core | yes |
+
+With Cc on D1 the main loop gain's phase leads by about 94 degrees at its crossing, the loop post
+refuses to call that a margin, and signoff does not count a row with no value as caught; the
+midband gain in the ac bench does not move, and the 10 s tran record of function_tt with the loop
+oscillating did not finish in 25 minutes (schematic, revision 6819c94).
 
 ## Documents
 
 doc/design_review.rst is the review table of the plan, with the test or run that covers each
-finding. doc/notes/ holds one note for each design failure met, with its cause and fix, and
-doc/attempts/ the records of the three attempts behind the row that is out of reach.
+finding. doc/crossings.rst records the benches run at the crossings of the specification's
+ranges, outside CI. doc/notes/ holds one note for each design failure met, with its cause and
+fix, and doc/attempts/ the records of the attempts behind each row that stays missed.
+doc/ember_ota_core.png is written from the GDS by layout/render.py (`make layout-png`).

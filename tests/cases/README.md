@@ -1,6 +1,8 @@
 # Measurement cases
 
-These files are ngspice 45 output (data and logs) kept as known answers for `tests/test_measure.py`. Each one is made by the deck beside it, run in batch mode from this folder, and must be regenerated together with the deck if the deck changes.
+`crossings_limits.toml` and `crossings_values.csv` are typed in for `tests/test_crossings_table.py`: two corners, three rows, a value at a supply of its own and two bridge offsets that share a cell, with some values outside their limits.
+
+The other files are ngspice 45 output (data and logs) kept as known answers for `tests/test_measure.py`. Each one is made by the deck beside it, run in batch mode from this folder, and must be regenerated together with the deck if the deck changes.
 
 | Deck | Command | Files written |
 | --- | --- | --- |
