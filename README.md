@@ -230,7 +230,7 @@ oscillating did not finish in 25 minutes (schematic, revision 6819c94).
 
 ## Documents
 
-doc/design_review.rst is the review table of the plan, with the test or run that covers each
+doc/design_review.rst is the design review table, with the test or run that covers each
 finding. doc/crossings.rst records the benches run at the crossings of the specification's
 ranges, outside CI. doc/notes/ holds one note for each design failure met, with its cause and
 fix, and doc/attempts/ the records of the attempts behind each row that stays missed.
