@@ -89,7 +89,7 @@ and Cc and the floating gate's capacitor sit side by side at the lower left.
 signoff/ember_ota_core.toml holds the core alone: DRC in the kit's KLayout deck and Magic's
 rules, LVS by netgen, capacitance-only extraction, and one row on the extracted core,
 core_gain, its open-loop gain at 20 Hz into the 2 pF load with its own bias, reference and gate
-loop (benches/core.sp), at least 55 dB, a loop gain of 5 with the feedback factor of 1/108.
+loop (benches/core.sp), at least 55 dB, a loop gain of 5 with the feedback factor of 1/112.
 The core's estimated wire loads are gone from its schematic, and its PBIAS well's diode to
 substrate sits in ember_bias, because Magic extracts no well diode. The input wells' diodes in
 ember_fb take the drawn areas. Magic's netlist has 96 fF from each input to VSS, which includes
