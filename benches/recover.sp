@@ -16,7 +16,10 @@ xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
-.options method=gear trtol=1 abstol=1e-15
+* chgtol of 0.1 fC: at the default 10 fC the truncation check ignores charges as large as the
+* power-on switches move, and a step across POR's edge was taken with VREF at -0.7 V
+* (doc/notes/charge_tolerance.rst)
+.options method=gear trtol=1 abstol=1e-15 chgtol=1e-16
 
 .control
 save v(out) v(vdd)

@@ -114,14 +114,17 @@ dinn VSS INN ember_nwell area=814.4e-12 pj=192.8e-6
 
 * power-on ties, INN to OUT and INP to VREF. INN's tie is a T: while released its middle TM is
 * held at VREF, so INN and INP each see one off switch to a node at VREF and leak alike.
-* nfet lvt of w = 0.42, l = 0.5: at 0.65 V and POR high a VGS near 0.33 V still passes the
-* nA that these nodes need within the pulse. By hand, each releases about 1 fC of channel
-* charge, some 5 mV at OUT through Cf alone, and the INP switch releases the same, so most of
-* it cancels as common mode
-xtn1 INN POR TM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn2 TM POR OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* nfet lvt of l = 0.5. While the pulse lasts VREF is still rising, and INN must follow it through
+* two switches in series from OUT with a VGS near 0.33 V at 0.65 V. At w = 0.42 that pair
+* saturated at slow_cold, 0 C, in mismatch samples with a weak switch: OUT went to the rail and
+* was still coming back 8 s later. w = 1.68 gives four times the current for the same VGS
+* (doc/notes/power_on_ties.rst). By hand, each releases about 4 fC of channel charge, some
+* 15 mV at OUT through Cf alone, and the INP switch releases the same, so most of it cancels
+* as common mode
+xtn1 INN POR TM VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xtn2 TM POR OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
 xtn3 TM PORB VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtp1 INP POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtp1 INP POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
 
 * wire loads: the input nets run along sixteen Cin plates, OUT to the feedback stack
 cw1 INP VSS 22f
