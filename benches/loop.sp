@@ -20,7 +20,7 @@ xref1 vdd 0 vref1 vrefh1 ember_ref
 xpor1 vdd 0 pbias1 por porb ember_por
 xcore1 vdd 0 inp1 inn1 a1 pbias1 vg1 d11 d21 porb ember_ota_core
 xvg1 vdd 0 vg1 vg1 pbias1 nbias1 vref1 vrefh1 ember_ota_vgloop
-xservo1 vdd 0 b1 vref1 pbias1 d11 d21 por vg1 ember_ota_servo
+xservo1 vdd 0 b1 vref1 pbias1 d11 d21 por ember_ota_servo
 xfb1 brp brn inp1 inn1 b1 vref1 vdd pbias1 0 por porb ember_fb
 xload1a b1 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload1b b1 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35

@@ -18,7 +18,7 @@ xref2 vdd 0 vref2 vrefh2 ember_ref
 xpor2 vdd 0 pbias2 por porb ember_por
 xcore2 vdd 0 inp2 inn2 out2 pbias2 b2 d12 d22 porb ember_ota_core
 xvg2 vdd 0 a2 b2 pbias2 nbias2 vref2 vrefh2 ember_ota_vgloop
-xservo2 vdd 0 out2 vref2 pbias2 d12 d22 por b2 ember_ota_servo
+xservo2 vdd 0 out2 vref2 pbias2 d12 d22 por ember_ota_servo
 xfb2 brp brn inp2 inn2 out2 vref2 vdd pbias2 0 por porb ember_fb
 xload2a out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload2b out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35

@@ -19,7 +19,7 @@ xref3 vdd 0 vref3 vrefh3 ember_ref
 xpor3 vdd 0 pbias3 por porb ember_por
 xcore3 vdd 0 inp3 inn3 a3 pbias3 vg3 d13 d23 porb ember_ota_core
 xvg3 vdd 0 vg3 vg3 pbias3 nbias3 vref3 vrefh3 ember_ota_vgloop
-xservo3 vdd 0 b3 vref3 pbias3 d13 d23 por vg3 ember_ota_servo
+xservo3 vdd 0 b3 vref3 pbias3 d13 d23 por ember_ota_servo
 xfb3 brp brn inp3 inn3 a3 vref3 vdd pbias3 0 por porb ember_fb
 xload3a a3 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload3b a3 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35

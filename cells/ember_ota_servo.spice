@@ -1,4 +1,4 @@
-.subckt ember_ota_servo VDD VSS SENSE VREF PBIAS D1 D2 POR VG
+.subckt ember_ota_servo VDD VSS SENSE VREF PBIAS D1 D2 POR
 * sense tails, the PBIAS unit (lvt pfet w = 1, l = 4) divided by 7, 40 and 32 to about 1.3 pA.
 * Each mirror is built of units of the same length as its diode, so that its ratio does not
 * move with the threshold's dependence on length over the corners
@@ -128,17 +128,13 @@ xcs22 STATE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrn STATE POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdn PC VSS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* correction cell: a bulk-driven pair whose wells are the state and VREF themselves, steering
-* its tail between D1 and D2; with no followers between them the pair keeps its gain at ss, 0 C
-* and 0.65 V (doc/notes/servo_crossing.rst). Its tail is the PBIAS unit / 7, about 1.4 nA at
-* tt, seven units in series like the sense chain's first stage.
-* The gates sit on VG, the input pair's gates, and the pair runs at the input pair's current
-* density (0.7 nA on W/L = 5.6 against 20 nA on 160), so its common source S2 follows the input
-* pair's, some 30 to 40 mV above VREF at every corner. That keeps S2 near 90 mV or more above
-* D1 and D2, and its junctions to the state's and VREF's wells within about 40 mV of forward
-* bias. With the gates at VSS, S2 moved with the pfet against the nfet load: at fs and 0.65 V it
-* sat 12 mV above D1 and the pair in triode took the first stage's gain
-* (doc/notes/correction_pair_skew.rst). l = 2 as in the input pair
+* correction cell: a bulk-driven pair whose wells are the state and VREF themselves, gates at VSS,
+* steering its tail between D1 and D2; with no followers between them the pair keeps its gain
+* at ss, 0 C and 0.65 V (doc/notes/servo_crossing.rst). Its tail is the PBIAS unit / 7, about
+* 1.4 nA at tt, seven units in series like the sense chain's first stage. W/L = 1/16 puts the
+* common source about 0.12 V higher than W/L = 1 would: with lvt devices and gates at VSS, at ff
+* and 70 C it would sit only 10 mV above D1 and D2, and the pair in triode would load the first
+* stage's output (doc/notes/servo_correction_headroom.rst)
 xgt1 S2 PBIAS GT1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.15 ps=2.58 pd=0.29
 xgt2 GT1 PBIAS GT2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
 xgt3 GT2 PBIAS GT3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
@@ -146,9 +142,8 @@ xgt4 GT3 PBIAS GT4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.
 xgt5 GT4 PBIAS GT5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
 xgt6 GT5 PBIAS GT6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
 xgt7 GT6 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.29 ps=0.29 pd=2.58
-xga D1 VG S2 STATE sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 as=3.248 ad=3.248 ps=22.98 pd=22.98
-xgb D2 VG S2 VREF sky130_fd_pr__pfet_01v8_lvt w=11.2 l=2 as=3.248 ad=3.248 ps=22.98 pd=22.98
-* the pair's wells, one device of 11.2 x 2 um and its tap in each, about 12.5 x 4.8 um
-dgs VSS STATE ember_nwell area=60e-12 pj=35e-6
-dgr VSS VREF ember_nwell area=60e-12 pj=35e-6
+xga D1 VSS S2 STATE sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xgb D2 VSS S2 VREF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+dgs VSS STATE ember_nwell area=30e-12 pj=22e-6
+dgr VSS VREF ember_nwell area=30e-12 pj=22e-6
 .ends
