@@ -688,13 +688,30 @@ def _run_recover(options):
 # ngspice falls back to a short transient when Newton steps, gmin stepping and source stepping all
 # fail; its last point is not a DC solution on nets held by TOhm stacks, so no figure may use it
 OP_FAILURES = ("transient op started", "iteration limit reached", "simulation(s) aborted",
-               "singular matrix", "timestep too small")
+               "timestep too small")
+# a singular matrix ends the stepping method that met it; the point stands only if a later method
+# of the same analysis then completes, and every later singular matrix counts again
+OP_SINGULAR = "singular matrix"
+OP_COMPLETED = ("gmin stepping completed", "source stepping completed")
+OP_ANALYSIS = "doing analysis at"
 
 
 def op_log_problems(text):
     """The lines of an ngspice log that show an operating point that is not a DC solution."""
-    return [line.strip() for line in text.splitlines()
-            if any(marker in line.lower() for marker in OP_FAILURES)]
+    problems = []
+    unresolved = []
+    for line in text.splitlines():
+        lowered = line.lower()
+        if OP_ANALYSIS in lowered:
+            problems += unresolved
+            unresolved = []
+        if any(marker in lowered for marker in OP_FAILURES):
+            problems.append(line.strip())
+        elif OP_SINGULAR in lowered:
+            unresolved.append(line.strip())
+        elif any(marker in lowered for marker in OP_COMPLETED):
+            unresolved = []
+    return problems + unresolved
 
 
 def _run_op(options):

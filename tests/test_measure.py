@@ -954,6 +954,46 @@ def test_op_rejects_other_failures(tmp_path, line):
     assert line.strip() in result.stderr
 
 
+def test_op_accepts_gmin_stepping_that_completes_after_a_singular_matrix():
+    # dynamic gmin stepping met a singular matrix and true gmin stepping then converged
+    result = run_command("op", CASES / "op_gmin_after_singular.log")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_op_rejects_a_singular_matrix_after_the_stepping_completed(tmp_path):
+    text = (CASES / "op_gmin_after_singular.log").read_text()
+    text += "Warning: singular matrix:  check node late\n"
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = run_command("op", log)
+    assert result.returncode == 1
+    assert "check node late" in result.stderr
+
+
+def test_op_rejects_a_singular_matrix_that_only_another_analysis_resolves(tmp_path):
+    lines = (CASES / "op_gmin_after_singular.log").read_text().splitlines()
+    # the singular matrix in one analysis, the completed stepping in the next
+    cut = next(i for i, line in enumerate(lines) if "Dynamic gmin stepping failed" in line)
+    text = "\n".join(lines[:cut + 1] + ["Doing analysis at TEMP = 0.000000 and TNOM = 27.000000"]
+                     + lines[cut + 1:]) + "\n"
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = run_command("op", log)
+    assert result.returncode == 1
+    assert "check node xfe.xref.t6" in result.stderr
+
+
+def test_op_rejects_a_singular_matrix_with_no_stepping_completed(tmp_path):
+    text = "\n".join(line for line in (CASES / "op_gmin_after_singular.log").read_text().splitlines()
+                     if "completed" not in line) + "\n"
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = run_command("op", log)
+    assert result.returncode == 1
+    assert "singular matrix" in result.stderr
+
+
 def test_op_rejects_a_missing_log(tmp_path):
     result = run_command("op", tmp_path / "absent.log")
     assert result.returncode == 1
