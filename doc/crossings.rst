@@ -46,19 +46,27 @@ Runs
 ----
 
 Each group is one command of ``make crossings`` (ac, noise, loop, loop_replica, loop_servo,
-startup, tran and powerup benches), run on revision cbb53db on 2026-12-25, and the tables are
-printed from each run's spec/values.csv by scripts/crossings_table.py (``make crossings-table``).
-A value is marked missed where it lies outside its row's limits. A row that gave no value at some
+startup, tran and powerup benches), run on revision 95e1ab2 on 2026-12-25 with ``-j 2`` and an
+``--out`` folder of its own so that the four groups ran side by side, and the tables are printed
+from each run's spec/values.csv by scripts/crossings_table.py (``make crossings-table``). A value
+is marked missed where it lies outside its row's limits. A row that gave no value at some
 condition has no line in a run's values.csv, so it is absent from the table and is listed under
-the table instead. The revision after these runs, 86fc030, reduced Cf by 2.3 %, which raises the
-midband gain by about 0.35 dB at every corner (ac bench at tt, slow_cold and fast_hot); nothing
-else in the circuit changed.
+the table instead.
+
+The revision after these runs, bd47819, changed no circuit and no deck: it changed how the op
+post reads a singular matrix that an abandoned gmin stepping met before a later one completed
+(doc/notes/operating_point_search.rst). The one run here that this affects is the ac bench at
+slow_cold and 0.65 V, which is the sign-off corner itself; its figures on bd47819 are in the
+README's results table.
 
 Mixed corners and passives low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/crossings/ember_bridge.toml ac noise loop loop_replica loop_servo startup
 tran powerup --corner ss_passives_low,sf_low_supply,fs_low_supply --at temp=0,70``
+
+The thd and power_on_settling rows run at their own temperatures, 0 and 70 C, which are those of
+the group.
 
 .. list-table::
    :header-rows: 1
@@ -71,83 +79,144 @@ tran powerup --corner ss_passives_low,sf_low_supply,fs_low_supply --at temp=0,70
      - fs_low_supply, 0.65 V, 0 C
      - fs_low_supply, 0.65 V, 70 C
    * - function_tt (dB, min 39, max 41)
-     - 38.85 missed
-     - 39.84
-     - 39.9
-     - 39.61
-     - 37.51 missed
-     - 36.14 missed
+     - 39.21
+     - 40.18
+     - 40.25
+     - 39.94
+     - 37.54 missed
+     - 36.35 missed
    * - function (dB, min 39, max 41)
-     - 38.85 missed
-     - 39.84
-     - 39.9
-     - 39.61
-     - 37.51 missed
-     - 36.14 missed
+     - 39.21
+     - 40.18
+     - 40.25
+     - 39.94
+     - 37.54 missed
+     - 36.35 missed
+   * - gain (dB, min 39, max 41)
+     - 39.27
+     - 40.27
+     - 40.3
+     - 40.08
+     - 37.37 missed
+     - 37.62 missed
+   * - f_low (Hz, max 0.3)
+     - 0.1712
+     - 0.176
+     - 0.114
+     - 0.1371
+     - 0.01674
+     - 0.09338
+   * - f_high (Hz, min 150)
+     - 356.9
+     - 382.1
+     - 247.8
+     - 302.4
+     - 312.2
+     - 350.4
+   * - source_bulk (mV, max 100)
+     - 44.82 / 62.34 at 1 V
+     - 59.86 / 74.47 at 1 V
+     - 64.5 / 62.48 at 1 V
+     - 60.08 / 74.33 at 1 V
+     - 39.19 / 60.6 at 1 V
+     - 65.28 / 78.35 at 1 V
    * - noise (uV, max 50)
      - 14.67
-     - 20.66
+     - 20.69
      - 15.74
-     - 20.56
-     - 17.01
-     - 20.23
+     - 20.58
+     - 17.02
+     - 20.25
    * - thd (%, max 1)
-     - 0.5137
-     - 0.6687
-     - 0.5683
-     - 1.033 missed
-     - 0.7968
-     - 9.659 missed
+     - 0.6054
+     - 0.7653
+     - 0.691
+     - 1.209 missed
+     - 1.119 missed
+     - 10.18 missed
    * - phase_margin (deg, min 55)
-     - 102.5
-     - 94.76
-     - 93.93
-     - 95.58
-     - 121.2
-     - 117
+     - 103.2
+     - 95.12
+     - 94.23
+     - 95.94
+     - 123
+     - 118.4
    * - startup (ms, max 20)
-     - 0.9553
-     - 0.7867
-     - 1.021
-     - 0.8377
-     - 0.7561
-     - 0.696
+     - 0.9512
+     - 0.7853
+     - 1.02
+     - 0.8381
+     - 0.7565
+     - 0.6966
    * - supply_current (nA, max 200)
-     - 116.3
-     - 155.2
+     - 116.2
+     - 155.1
      - 87
-     - 132.1
+     - 132
      - 102.8
      - 139.2
+   * - replica_phase_margin (deg, min 55)
+     - 67.51
+     - 63.8
+     - 92.19
+     - 66.01
+     - 65.9
+     - 79.85
+   * - servo_phase_margin (deg, min 45)
+     - 90.14
+     - 47.61
+     - 90.15
+     - 45.39
+     - 86.15
+     - 85.65
+   * - servo_crossing (Hz, min 0.09, max 0.15)
+     - 0.1672 missed
+     - 0.2675 missed
+     - 0.1257
+     - 0.2069 missed
+     - 0.0185 missed
+     - 0.02615 missed
+   * - f_low_min (Hz, min 0.05)
+     - 0.1712
+     - 0.176
+     - 0.114
+     - 0.1371
+     - 0.01674 missed
+     - 0.09338
+   * - output_dc (mV, min -60, max 60)
+     - 6.856
+     - 10.58
+     - 13.39
+     - 12.69
+     - 5.081
+     - 68.32 missed
+   * - stack_junction (pA, max 10)
+     - 0.0006696
+     - 0.1216
+     - 0.0006687
+     - 0.1204
+     - 0.0006661
+     - 0.1427
 
 Runs that gave no value:
 
-- sf_low_supply, 0 C: the ac and loop_replica decks found no DC operating point. ngspice fell back
-  to its transient operating point in the ac deck and stopped at a singular matrix in the replica
-  deck, and the op post refuses both, so gain, f_low, f_high, source_bulk, f_low_min, output_dc,
-  stack_junction and replica_phase_margin have no value there. The same corner's tran and powerup
-  records, which start from zero, give 39.90 dB and OUT settled 4.5 ms after the ramp.
-- ss_passives_low, 0 C: the loop_servo deck found no DC operating point (transient fallback).
-- fs_low_supply, 70 C: OUT was still 68 mV from mid-rail at the end of the 600 s powerup record,
-  so power_on_settling has no value.
+- power_on_settling at fs_low_supply, 70 C, both offsets: OUT was 68 mV from mid-rail at the end
+  of the 600 s powerup record.
+- low_supply (a stretch row, ac bench at 0.55 V) at sf_low_supply, 0 C: ngspice fell back to its
+  transient operating point, which the op post refuses.
 
 Read with the table:
 
-- fs_low_supply fails at both temperatures. The servo's correction pair is in triode, its state
-  sits at the end of its range (-109 mV at 0 C, -94 mV at 70 C, ac bench) and the gain is 37.1
-  and 37.4 dB in the ac bench. At 0 C the lower corner is 0.0166 Hz, under the 0.05 Hz of
-  f_low_min; at 70 C OUT sits 68 mV high and THD is 9.7 %. Not mended
-  (doc/notes/correction_pair_skew.rst), and listed in signoff/pending.
-- sf_low_supply, 70 C: THD 1.03 % and servo phase margin 44.4 degrees, both just missed; listed
-  in signoff/pending. Before the power-on latch was gated by the ramp (revision 7839dc2) the
-  pulse never formed here and OUT took 5.7 s to settle; this revision settles in 1.24 s
-  (doc/notes/power_on_pulse.rst).
-- ss_passives_low, 0 C: 38.85 dB (tran) and 38.95 dB (ac) on this revision. On revision 86fc030,
-  with the smaller Cf, the same corner gives 39.16 dB (tran) and 39.27 dB (ac) (``signoff sim
-  signoff/crossings/ember_bridge.toml ac tran loop_servo --corner ss_passives_low --at temp=0``),
-  and the loop_servo deck still finds no DC operating point there.
-- low_supply is a stretch row at 0.55 V; the group's own supply of 0.65 V is kept and the row's
-  lines show the gain at 0.55 V.
+- fs_low_supply fails at both temperatures: gain 37.37 dB (0 C) and 37.62 dB (70 C), f_low
+  0.0167 Hz at 0 C, and at 70 C OUT 68 mV high with 10.2 % THD. The servo's correction pair is in
+  triode there. Five attempts are recorded in doc/notes/correction_pair_skew.rst; not mended, and
+  listed in signoff/pending.
+- sf_low_supply, 70 C: THD 1.21 % against 1 %, with OUT's mean 18 mV above mid-rail and its
+  peak at 490 mV. Attempts are recorded in doc/notes/thd_low_supply_hot.rst; listed in
+  signoff/pending. The servo's phase margin there is 45.4 degrees, just met.
+- The ac, loop_replica and loop_servo decks now find a DC operating point at sf, 0 C and at ss
+  with passives low, 0 C, where revision cbb53db found none.
+- ss_passives_low, 0 C: 39.21 dB (tran) and 39.27 dB (ac), met.
 
 Fast process with passives high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,85 +234,85 @@ The thd and power_on_settling rows also run at 0 C, their own second temperature
      - ff_passives_high, 1 V, 70 C
      - ff_passives_high, 0.65 V, 0 C
    * - function_tt (dB, min 39, max 41)
-     - 39.47
-     - 40.02
+     - 39.8
+     - 40.39
      -
    * - function (dB, min 39, max 41)
-     - 39.47
-     - 40.02
+     - 39.8
+     - 40.39
      -
    * - gain (dB, min 39, max 41)
-     - 39.55
-     - 40.03
+     - 39.89
+     - 40.39
      -
    * - f_low (Hz, max 0.3)
-     - 0.08228
-     - 0.1252
+     - 0.08335
+     - 0.1274
      -
    * - f_high (Hz, min 150)
-     - 264.5
-     - 282.1
+     - 254.7
+     - 270.2
      -
    * - source_bulk (mV, max 100)
-     - 57.83
-     - 72.59
+     - 59.86
+     - 74.16
      -
    * - noise (uV, max 50)
-     - 20.09
-     - 20
+     - 20.1
+     - 20.02
      -
    * - thd (%, max 1)
-     - 0.5135
-     - 0.05824
-     - 0.2797 / 0.07628 at 1 V
+     - 0.6338
+     - 0.06727
+     - 0.3138 / 0.08438 at 1 V
    * - phase_margin (deg, min 55)
-     - 96.07
-     - 92.4
+     - 96.48
+     - 92.64
      -
    * - startup (ms, max 20)
-     - 0.6182
-     - 0.4672
+     - 0.6145
+     - 0.4592
      -
    * - supply_current (nA, max 200)
-     - 117.7
+     - 117.8
      - 127.8
      -
    * - low_supply (dB, min 39, max 41, stretch)
-     - 39.55
-     - 40.03
+     - 39.89
+     - 40.39
      -
    * - replica_phase_margin (deg, min 55)
-     - 70.22
-     - 69.79
+     - 70.2
+     - 69.78
      -
    * - servo_phase_margin (deg, min 45)
-     - 39.25 missed
-     - 36.37 missed
+     - 40.08 missed
+     - 37.2 missed
      -
    * - servo_crossing (Hz, min 0.09, max 0.15)
-     - 0.1203
-     - 0.1923 missed
+     - 0.1216
+     - 0.1956 missed
      -
    * - f_low_min (Hz, min 0.05)
-     - 0.08228
-     - 0.1252
+     - 0.08335
+     - 0.1274
      -
    * - output_dc (mV, min -60, max 60)
-     - 20.48
-     - 5.732
+     - 20.44
+     - 5.719
      -
    * - stack_junction (pA, max 10)
      - 0.1267
      - 0.1274
      -
    * - power_on_settling (s, max 3)
-     - 0.005849 / 0.005669
-     - 0.008081 / 0.007933
-     - 0.005662 / 0.008062 at 1 V / 0.005453 / 0.007938 at 1 V
+     - 0.005926 / 0.005725
+     - 0.008097 / 0.007986
+     - 0.005772 / 0.008089 at 1 V / 0.005583 / 0.007972 at 1 V
 
-Every run gave a value. The servo's phase margin misses its 45 degrees at both supplies (39.3 and
-36.4 degrees), the same cause as at fast_hot (doc/notes/servo_margin_drawn_junctions.rst), and
-is listed in signoff/pending. The servo's crossing of 0.19 Hz at 1.0 V is outside the row
+Every run gave a value. The servo's phase margin misses its 45 degrees at both supplies (40.1 and
+37.2 degrees), the same cause as at fast_hot (doc/notes/servo_margin_drawn_junctions.rst), and
+is listed in signoff/pending. The servo's crossing of 0.196 Hz at 1.0 V is outside the row
 servo_crossing, which is out of reach and pending already. With these runs, the low_supply row
 shows the gain at the group's supplies, not at 0.55 V.
 
@@ -261,84 +330,56 @@ tran powerup --corner slow_cold --at vdd=0.65,1.0``
      - slow_cold, 1 V, 0 C
      - slow_cold, 0.65 V, 70 C
    * - function_tt (dB, min 39, max 41)
-     - 39.13
-     - 40.19
+     - 39.47
+     - 40.56
      -
    * - function (dB, min 39, max 41)
-     - 39.13
-     - 40.19
-     -
-   * - gain (dB, min 39, max 41)
-     - 39.18
-     - 40.19
-     -
-   * - f_low (Hz, max 0.3)
-     - 0.101
-     - 0.1171
-     -
-   * - f_high (Hz, min 150)
-     - 236.8
-     - 257.5
-     -
-   * - source_bulk (mV, max 100)
-     - 46.99
-     - 63.15
+     - 39.47
+     - 40.56
      -
    * - noise (uV, max 50)
      - 16.06
      - 15.23
      -
    * - thd (%, max 1)
-     - 0.4533
-     - 0.07953
-     - 0.5905 / 0.04937 at 1 V
+     - 0.538
+     - 0.08478
+     - 0.6734 / 0.05408 at 1 V
    * - phase_margin (deg, min 55)
-     - 99.05
-     - 91.5
+     - 99.55
+     - 91.69
      -
    * - startup (ms, max 20)
-     - 0.9763
-     - 0.707
+     - 0.9722
+     - 0.7019
      -
    * - supply_current (nA, max 200)
-     - 85.84
-     - 97.94
-     -
-   * - low_supply (dB, min 39, max 41, stretch)
-     - 39.18
-     - 40.19
+     - 85.83
+     - 97.91
      -
    * - replica_phase_margin (deg, min 55)
      - 68.69
      - 65.63
      -
    * - servo_phase_margin (deg, min 45)
-     - 90.08
-     - 87.64
+     - 90.07
+     - 87.73
      -
    * - servo_crossing (Hz, min 0.09, max 0.15)
-     - 0.09927
-     - 0.1225
-     -
-   * - f_low_min (Hz, min 0.05)
-     - 0.101
-     - 0.1171
-     -
-   * - output_dc (mV, min -60, max 60)
-     - 5.755
-     - 1.466
-     -
-   * - stack_junction (pA, max 10)
-     - 0.0006687
-     - 0.0009333
+     - 0.1031
+     - 0.1279
      -
    * - power_on_settling (s, max 3)
-     - 0.02418 / 0.02398
-     - 0.008028 / 0.007905
-     - 0.005536 / 0.008058 at 1 V / 0.00531 / 0.007938 at 1 V
+     - 0.00491 / 0.004714
+     - 0.008083 / 0.007964
+     - 0.005771 / 0.008084 at 1 V / 0.005583 / 0.007977 at 1 V
 
-Every run gave a value and every binding row is met at both supplies. The gain at 0.65 V is
-39.13 dB (tran) on this revision, and 39.5 dB (ac) with the smaller Cf of revision 86fc030.
+Runs that gave no value: the ac bench at 0.65 V, whose log holds a singular matrix met by
+ngspice's dynamic gmin stepping before true gmin stepping completed; the op post of this
+revision refused it, so gain, f_low, f_high, source_bulk, low_supply, f_low_min, output_dc and
+stack_junction have no value at 0.65 V here. On bd47819 the same deck's point is accepted (the
+sign-off corner slow_cold, README). Every other run gave a value, and every binding row is met
+at 1.0 V.
 
 Fast and hot at low supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -353,67 +394,66 @@ tran powerup --corner fast_hot --at vdd=0.65``
      - fast_hot, 0.65 V, 70 C
      - fast_hot, 0.65 V, 0 C
    * - function_tt (dB, min 39, max 41)
-     - 39.71
+     - 40.04
      -
    * - function (dB, min 39, max 41)
-     - 39.71
+     - 40.04
      -
    * - gain (dB, min 39, max 41)
-     - 39.82
+     - 40.17
      -
    * - f_low (Hz, max 0.3)
-     - 0.1218
+     - 0.1236
      -
    * - f_high (Hz, min 150)
-     - 402.8
+     - 386.6
      -
    * - source_bulk (mV, max 100)
-     - 57.93
+     - 59.95
      -
    * - noise (uV, max 50)
-     - 20.65
+     - 20.68
      -
    * - thd (%, max 1)
-     - 0.7491
-     - 0.3636
+     - 0.9773
+     - 0.4156
    * - phase_margin (deg, min 55)
-     - 95.4
+     - 95.79
      -
    * - startup (ms, max 20)
-     - 0.6385
+     - 0.6379
      -
    * - supply_current (nA, max 200)
      - 159.2
      -
    * - low_supply (dB, min 39, max 41, stretch)
-     - 39.82
+     - 40.17
      -
    * - replica_phase_margin (deg, min 55)
-     - 65.93
+     - 65.91
      -
    * - servo_phase_margin (deg, min 45)
-     - 40.52 missed
+     - 41.46 missed
      -
    * - servo_crossing (Hz, min 0.09, max 0.15)
-     - 0.1809 missed
+     - 0.1833 missed
      -
    * - f_low_min (Hz, min 0.05)
-     - 0.1218
+     - 0.1236
      -
    * - output_dc (mV, min -60, max 60)
-     - 16.41
+     - 16.4
      -
    * - stack_junction (pA, max 10)
      - 0.1267
      -
    * - power_on_settling (s, max 3)
-     - 0.003183 / 0.003074
-     - 0.00305 / 0.00293
+     - 0.003232 / 0.003129
+     - 0.003146 / 0.003029
 
-Every run gave a value. The servo's phase margin, 40.5 degrees, misses as at fast_hot's own
-1.0 V, and the crossing of 0.18 Hz is outside servo_crossing; every binding row is met. OUT's DC
-settles within 3.2 ms of the ramp, so the first cut's DC moving through the THD window does not
-recur at these corners.
+Every run gave a value. The servo's phase margin, 41.5 degrees, misses as at fast_hot's own
+1.0 V, and the crossing of 0.18 Hz is outside servo_crossing; every binding row is met, THD at
+0.977 % closest to its limit.
 
 Disposition
 -----------
@@ -424,18 +464,17 @@ Disposition
    * - Case
      - Outcome
    * - fs, 0.65 V, 0 and 70 C
-     - Function, gain, THD, f_low_min, output_dc and power_on_settling missed; not mended,
-       pending as crossing_fs_low_supply.
+     - Function, gain, THD, f_low_min, output_dc and power_on_settling missed; not mended after
+       five recorded attempts, pending as crossing_fs_low_supply.
    * - sf, 0.65 V, 70 C
-     - Power-on pulse mended. THD 1.03 % and servo margin 44.4 degrees missed; pending as
+     - Power-on pulse mended on revision cbb53db. THD 1.21 % missed; pending as
        crossing_sf_low_supply.
    * - sf, 0.65 V, 0 C, and ss with passives low, 0.65 V, 0 C
-     - No DC operating point in the ac, loop_replica and loop_servo decks, while the transient
-       records from zero settle; pending as crossing_operating_point.
-   * - ss with passives low, 0.65 V, 0 C
-     - Gain 38.85 dB on revision cbb53db, 39.16 dB on 86fc030; met there.
+     - Every deck finds a DC operating point on this revision; every binding row met.
+   * - ss with passives low, 0.65 V, 0 and 70 C
+     - Every binding row met.
    * - ff with passives high, 0.65 and 1.0 V, 70 C, and ff, 0.65 V, 70 C
-     - Servo margin 36.4 to 40.5 degrees, under the row servo_phase_margin, which is pending at
+     - Servo margin 37.2 to 41.5 degrees, under the row servo_phase_margin, which is pending at
        fast_hot for the same cause.
    * - ss, 1.0 V, 0 C
      - Every row met.

@@ -6,8 +6,8 @@ cases I1 to I3. When the DC path was rebuilt, a third reading of its plan added 
 P6 are the faults that simulation of the first cut found in its DC path. Each finding below has
 its failing case, its severity, the fix taken and the test or run that covers it. "Pending" means
 that the covering row runs and prints its figure but is not met yet, and stands in
-signoff/pending. L1 to L3 came with the drawn core, and X1 and X2 from the crossing runs
-(doc/crossings.rst). Figures are from the sign-off run (``signoff run
+signoff/pending. L1 to L3 came with the drawn core, X1, X2 and X4 from the crossing runs
+(doc/crossings.rst), and X3, X5 and X6 from the mismatch and sign-off runs that followed them. Figures are from the sign-off run (``signoff run
 signoff/ember_bridge.toml``) of 2026-12-25 on this revision, with the OTA core extracted and the
 other blocks as schematics, unless the entry says otherwise.
 
@@ -212,14 +212,15 @@ other blocks as schematics, unless the entry says otherwise.
      - Drawn core, slow_cold with mismatch: the extracted core's lower loop gain moved the gain to
        39.2 dB and 15 of 40 samples fell out of the yield at 0 C.
      - blocks yield
-     - Cf of 11.17 um, which centres the gain between the corners.
-     - row yield at slow_cold: 33 of 40 at 0 C, missed and pending (doc/notes/yield_drawn_core.rst), 37 of 40 at 70 C.
+     - Cf of 11.17 um, which centres the gain between the corners; with X3, yield is met.
+     - row yield at slow_cold: 38 of 40 at 0 C and 37 of 40 at 70 C (doc/notes/yield_drawn_core.rst).
    * - X1
      - fs, 0.65 V, 0 and 70 C: the servo's correction pair falls into triode (its source 12 mV
-       above D1), its state runs to the end of its range, the gain drops to 37.1 dB and at 70 C
-       OUT sits 68 mV high with 9.7 % THD.
+       above D1), its state runs to the end of its range, the gain drops to 37.4 dB and at 70 C
+       OUT sits 68 mV high with 10.2 % THD.
      - blocks function at fs
-     - Not mended (doc/notes/correction_pair_skew.rst).
+     - Not mended after five recorded attempts (doc/notes/correction_pair_skew.rst); gating the
+       pair from VG mended fs at 0 C but cost f_low and THD at fast_hot and yield at 70 C.
      - Crossing runs (doc/crossings.rst); pending as crossing_fs_low_supply.
    * - X2
      - sf, 0.65 V, 70 C: the power-on pulse never formed, because its latch held the early state
@@ -227,3 +228,30 @@ other blocks as schematics, unless the entry says otherwise.
      - blocks power_on_settling at sf
      - Latch enabled by the ramp (doc/notes/power_on_pulse.rst).
      - Crossing runs: pulse of 21.4 ms and settling in 1.24 s at sf, 0.65 V, 70 C.
+   * - X3
+     - slow_cold, 0 C, mismatch: while VREF rises inside the power-on pulse, INN follows it
+       through two tie switches in series from OUT; in samples with weak switches they
+       saturated, OUT went to the rail within 10 ms and was still coming back 8 s later (four of
+       40 samples).
+     - blocks yield
+     - Ties four times wider, w = 1.68 (doc/notes/power_on_ties.rst).
+     - row yield at slow_cold, 0 and 70 C, from power-up transients of every sample.
+   * - X4
+     - sf, 0.65 V, 70 C: THD 1.21 %, OUT's mean 18 mV above mid-rail and its peak at 490 mV.
+     - blocks thd at sf
+     - Not mended; the sense pair at a lower W/L, Cc halved and Cq doubled were tried
+       (doc/notes/thd_low_supply_hot.rst).
+     - Crossing runs (doc/crossings.rst); pending as crossing_sf_low_supply.
+   * - X5
+     - fast_hot, 70 C, powerup bench: one step across POR's falling edge was accepted with VREF
+       at -0.7 V and VREFH at 642 V, and the record was refused.
+     - blocks power_on_settling as measured
+     - chgtol of 1e-16 C in the transient benches (doc/notes/charge_tolerance.rst).
+     - row power_on_settling at every corner and offset.
+   * - X6
+     - slow_cold, ac bench: the op post refused a DC solution that true gmin stepping found after
+       the dynamic gmin stepping met a singular matrix, and seven rows had no value there.
+     - blocks the ac rows at slow_cold as measured
+     - The post reads a singular matrix as the end of the method that met it
+       (doc/notes/operating_point_search.rst).
+     - ac bench rows at slow_cold; known-answer tests of the op post in tests/test_measure.py.

@@ -100,13 +100,13 @@ node voltages, since the extracted devices have no names to probe.
 
 ## Results
 
-The extracted columns come from the sign-off run of 2026-12-25 on this revision (`signoff run
-signoff/ember_bridge.toml`), with the OTA core simulated from its extracted netlist and every
-other block from its schematic. The schematic columns come from `signoff sim
-signoff/ember_bridge.toml tran ac noise loop loop_replica loop_servo startup --corner
-tt,slow_cold,fast_hot --schematic --samples 0` on the same revision, in which the core is its
-schematic without estimated wire loads; the mismatch, powerup and recover benches were not run
-on the schematic. Corners are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss,
+The extracted columns come from the sign-off run of `.ci/run` on a clean clone of revision
+bd47819, 2026-12-25 (`signoff run signoff/ember_bridge.toml`), with the OTA core simulated from
+its extracted netlist and every other block from its schematic. The schematic columns come from
+`signoff sim signoff/ember_bridge.toml tran ac noise loop loop_replica loop_servo startup
+--corner tt,slow_cold,fast_hot --schematic --samples 0` on the same revision, in which the core
+is its schematic without estimated wire loads; the mismatch, powerup and recover benches were not
+run on the schematic. Corners are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss,
 0.65 V, 0 C, res and cap high; fast_hot: ff, 1.0 V, 70 C, res and cap low). THD is at 0.65 V and
 yield at slow_cold and 0.65 V, at the temperature shown; source_bulk is the worse of 0.65 V and
 1.0 V; power_on_settling is the worst of -10 and +10 mV bridge offset at 0 and 70 C.
@@ -114,29 +114,29 @@ yield at slow_cold and 0.65 V, at the temperature shown; source_bulk is the wors
 | Row | Limit | extracted tt | extracted slow_cold | extracted fast_hot | schematic tt / slow_cold / fast_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | | | 40.68 (tt) | met |
-| function: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | 39.44 | 40.66 | 40.68 / 39.74 / 40.66 | met |
-| gain: midband gain, ac, dB | 39 to 41 | 40.54 | 39.51 | 40.66 | 40.69 / 39.84 / 40.66 | met |
-| f_low: lower -3 dB corner, Hz | at most 0.3 | 0.150 | 0.105 | 0.201 | 0.153 / 0.107 / 0.200 | met |
+| function: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | 39.47 | 40.66 | 40.68 / 39.76 / 40.66 | met |
+| gain: midband gain, ac, dB | 39 to 41 | 40.54 | 39.52 | 40.66 | 40.69 / 39.83 / 40.66 | met |
+| f_low: lower -3 dB corner, Hz | at most 0.3 | 0.150 | 0.101 | 0.199 | 0.153 / 0.107 / 0.199 | met |
 | f_high: upper -3 dB corner, Hz | at least 150 | 298 | 228 | 412 | 320 / 237 / 448 | met |
-| source_bulk: pair source above input, mV | at most 100 | 62.2 | 63.2 | 72.7 | 60.0 / 59.7 / 72.5 | met |
-| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.4 | 16.1 | 20.9 | 15.4 / 16.0 / 20.8 | met |
+| source_bulk: pair source above input, mV | at most 100 | 62.4 | 63.1 | 74.3 | 60.4 / 59.7 / 74.1 | met |
+| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.4 | 16.1 | 21.0 | 15.4 / 16.0 / 20.9 | met |
 | thd at 0 C, % | at most 1 | 0.54 | 0.54 | 0.42 | 0.61 / 0.63 / 0.46 | met |
-| thd at 70 C, % | at most 1 | 0.40 | 0.67 | 0.98 | 0.42 / 0.73 / 0.99 | met |
-| phase_margin: main loop, 2 pF load, deg | at least 55 | 92.4 | 99.6 | 92.0 | 91.3 / 97.0 / 92.0 | met |
-| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.64 | 0.98 | 0.49 | 0.64 / 0.97 / 0.50 | met |
-| yield at 0 C | at least 0.9 | | 0.825 (33 of 40) | | not run | missed, pending |
+| thd at 70 C, % | at most 1 | 0.40 | 0.67 | 0.98 | 0.42 / 0.73 / 0.98 | met |
+| phase_margin: main loop, 2 pF load, deg | at least 55 | 92.4 | 99.5 | 92.0 | 91.3 / 97.0 / 92.0 | met |
+| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.63 | 0.97 | 0.49 | 0.63 / 0.97 / 0.50 | met |
+| yield at 0 C | at least 0.9 | | 0.95 (38 of 40) | | not run | met |
 | yield at 70 C | at least 0.9 | | 0.925 (37 of 40) | | not run | met |
 | supply_current at 0.8 V, 27 C, nA | at most 200 | 118.7 | | | 118.7 (tt) | met |
 | model_noise: model against transistors | at most 15 % | | | | | pending: no model yet |
-| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | no value | | 37.02 at slow_cold | no DC operating point in the ac deck at 0.55 V; a stretch row gates nothing |
+| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | 36.69 | | 37.02 at slow_cold | missed; a stretch row gates nothing |
 | replica_phase_margin (project), deg | at least 55 | 64.9 | 68.7 | 65.5 | 65.6 / 69.3 / 66.2 | met |
-| servo_phase_margin (project), deg | at least 45 | 85.4 | 90.1 | 41.2 | 85.7 / 90.1 / 41.1 | missed at fast_hot, pending |
-| servo_crossing (project), Hz | 0.09 to 0.15 | 0.164 | 0.103 | 0.311 | 0.165 / 0.107 / 0.311 | missed, out of reach after three attempts (pending) |
-| f_low_min (project), Hz | at least 0.05 | 0.150 | 0.105 | 0.201 | 0.153 / 0.107 / 0.200 | met |
-| output_dc (project), mV | within 60 | 2.3 | 5.8 | 3.7 | 2.3 / 6.6 / 3.7 | met |
+| servo_phase_margin (project), deg | at least 45 | 85.5 | 90.1 | 41.4 | 85.7 / 90.1 / 41.3 | missed at fast_hot, pending |
+| servo_crossing (project), Hz | 0.09 to 0.15 | 0.163 | 0.103 | 0.310 | 0.165 / 0.107 / 0.309 | missed, out of reach after three attempts (pending) |
+| f_low_min (project), Hz | at least 0.05 | 0.150 | 0.101 | 0.199 | 0.153 / 0.107 / 0.199 | met |
+| output_dc (project), mV | within 60 | 2.3 | 7.1 | 3.7 | 2.3 / 6.6 / 3.7 | met |
 | stack_junction (project), pA | at most 10 | 0.0015 | 0.0007 | 0.127 | 0.0015 / 0.0007 / 0.127 | met |
-| power_on_settling (project), s | at most 3 | 0.0052 | 0.024 | 0.0045 | not run | met |
-| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.65 | 0.0011 / 0.0019 | 0.63 / 2.89 | not run | met; gates nothing |
+| power_on_settling (project), s | at most 3 | 0.0053 | 0.0058 | 0.0045 | not run | met |
+| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.66 | 0.0011 / 0.0019 | 0.61 / 2.89 | not run | met; gates nothing |
 
 The core's own configuration, signoff/ember_ota_core.toml, passes DRC, LVS and its row core_gain
 on the extracted core: 62.2 dB at tt, 55.4 dB at slow_cold and 64.1 dB at fast_hot, at least
@@ -149,18 +149,22 @@ with it:
   left without sidewalls, now set the input nodes' resistance at 70 C, so the servo's margin at
   fast_hot fell under its 45 degrees (doc/notes/servo_margin_drawn_junctions.rst). The
   extracted core's gain at 20 Hz at slow_cold is 55.4 dB, against 56.9 dB for the schematic
-  before it was drawn (core bench); Cf of 11.17 um makes up for that in the nominal gain, but not
-  in every mismatch sample at 0 C (doc/notes/yield_drawn_core.rst). And the dummies of the first drawing shifted junction
+  before it was drawn (core bench), which Cf of 11.17 um makes up for
+  (doc/notes/yield_drawn_core.rst). And the dummies of the first drawing shifted junction
   leakage between the inputs (doc/notes/pair_dummies.rst), which the poly dummies removed.
+- Mismatch samples at slow_cold and 0 C that ended with OUT far from mid-rail had gone to the
+  rail inside the power-on pulse, when the ties could not make INN follow VREF's rise; the ties
+  are four times wider (doc/notes/power_on_ties.rst), and yield is met at 0 and 70 C.
 - The servo's crossing follows its bias current, the state capacitor and the main loop's noise
   gain, and spreads by about three over the corners, so it cannot sit inside 0.09 to 0.15 Hz
   everywhere (doc/notes/servo_crossing.rst). The lower corner it sets meets both of its rows.
 - The crossings of the specification's ranges outside these corners are recorded in
-  doc/crossings.rst; fs at 0.65 V fails several rows and stands in signoff/pending.
-- Other printed figures (ac bench, extracted core): the servo's state sits -0.2 mV (tt),
-  -18.7 mV (slow_cold) and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at
+  doc/crossings.rst; fs at 0.65 V fails several rows, and THD at sf, 0.65 V, 70 C is 1.21 %;
+  both stand in signoff/pending.
+- Other printed figures (ac bench, extracted core): the servo's state sits -0.5 mV (tt),
+  37.6 mV (slow_cold) and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at
   slow_cold and 1.81 pA at fast_hot; the input bias resistance from the bias devices'
-  conductance is 11,300 GOhm at slow_cold; the power-on pulse ends 22.6 ms (fast_hot) to 40.5 ms
+  conductance is 10,500 GOhm at slow_cold; the power-on pulse ends 22.6 ms (fast_hot) to 40.5 ms
   (slow_cold) after the start of the supply ramp (startup bench, por_ms).
 
 ## Set-up and use
