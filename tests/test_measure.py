@@ -961,37 +961,35 @@ def test_op_accepts_gmin_stepping_that_completes_after_a_singular_matrix():
     assert result.stdout == ""
 
 
-def test_op_rejects_a_singular_matrix_after_the_stepping_completed(tmp_path):
-    text = (CASES / "op_gmin_after_singular.log").read_text()
-    text += "Warning: singular matrix:  check node late\n"
+def _op_refuses(tmp_path, lines, expected):
     log = tmp_path / "run.log"
-    log.write_text(text)
+    log.write_text("\n".join(lines) + "\n")
     result = run_command("op", log)
     assert result.returncode == 1
-    assert "check node late" in result.stderr
+    assert expected in result.stderr
+
+
+GMIN_AFTER_SINGULAR = (CASES / "op_gmin_after_singular.log").read_text().splitlines()
+
+
+def test_op_rejects_a_singular_matrix_after_the_stepping_completed(tmp_path):
+    _op_refuses(tmp_path, GMIN_AFTER_SINGULAR + ["Warning: singular matrix:  check node late"],
+                "check node late")
 
 
 def test_op_rejects_a_singular_matrix_that_only_another_analysis_resolves(tmp_path):
-    lines = (CASES / "op_gmin_after_singular.log").read_text().splitlines()
     # the singular matrix in one analysis, the completed stepping in the next
-    cut = next(i for i, line in enumerate(lines) if "Dynamic gmin stepping failed" in line)
-    text = "\n".join(lines[:cut + 1] + ["Doing analysis at TEMP = 0.000000 and TNOM = 27.000000"]
-                     + lines[cut + 1:]) + "\n"
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    result = run_command("op", log)
-    assert result.returncode == 1
-    assert "check node xfe.xref.t6" in result.stderr
+    cut = next(i for i, line in enumerate(GMIN_AFTER_SINGULAR)
+               if "Dynamic gmin stepping failed" in line)
+    lines = (GMIN_AFTER_SINGULAR[:cut + 1]
+             + ["Doing analysis at TEMP = 0.000000 and TNOM = 27.000000"]
+             + GMIN_AFTER_SINGULAR[cut + 1:])
+    _op_refuses(tmp_path, lines, "check node xfe.xref.t6")
 
 
 def test_op_rejects_a_singular_matrix_with_no_stepping_completed(tmp_path):
-    text = "\n".join(line for line in (CASES / "op_gmin_after_singular.log").read_text().splitlines()
-                     if "completed" not in line) + "\n"
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    result = run_command("op", log)
-    assert result.returncode == 1
-    assert "singular matrix" in result.stderr
+    _op_refuses(tmp_path, [line for line in GMIN_AFTER_SINGULAR if "completed" not in line],
+                "singular matrix")
 
 
 def test_op_rejects_a_missing_log(tmp_path):
