@@ -941,17 +941,20 @@ def test_op_rejects_the_transient_fallback():
     assert "Transient op started" in result.stderr
 
 
+def _op_refuses(tmp_path, lines, expected):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    result = run_command("op", log)
+    assert result.returncode == 1
+    assert expected in result.stderr
+
+
 @pytest.mark.parametrize("line", ["doAnalyses: iteration limit reached",
                                   "run simulation(s) aborted",
                                   "Warning: singular matrix:  check nodes x and y",
                                   "doAnalyses: TRAN:  Timestep too small; time = 1e-3"])
 def test_op_rejects_other_failures(tmp_path, line):
-    text = (CASES / "op_diode.log").read_text() + line + "\n"
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    result = run_command("op", log)
-    assert result.returncode == 1
-    assert line.strip() in result.stderr
+    _op_refuses(tmp_path, (CASES / "op_diode.log").read_text().splitlines() + [line], line.strip())
 
 
 def test_op_accepts_gmin_stepping_that_completes_after_a_singular_matrix():
@@ -959,14 +962,6 @@ def test_op_accepts_gmin_stepping_that_completes_after_a_singular_matrix():
     result = run_command("op", CASES / "op_gmin_after_singular.log")
     assert result.returncode == 0, result.stderr
     assert result.stdout == ""
-
-
-def _op_refuses(tmp_path, lines, expected):
-    log = tmp_path / "run.log"
-    log.write_text("\n".join(lines) + "\n")
-    result = run_command("op", log)
-    assert result.returncode == 1
-    assert expected in result.stderr
 
 
 GMIN_AFTER_SINGULAR = (CASES / "op_gmin_after_singular.log").read_text().splitlines()
