@@ -22,4 +22,4 @@ Fix
    record, cut to 0.1 s, stays within the rails with chgtol at 1e-16 and 1e-17 (and with reltol
    at 1e-4), and blows up as before without it; the whole 600 s record with chgtol at 1e-16 took
    57 s, no longer than before, and stayed within the rails (ngspice on the run folder's deck,
-   outside the project's benches).
+   extracted core, outside the project's benches).

@@ -22,7 +22,8 @@ Cause
 Fix
    The three ties are four times wider, w = 1.68 at l = 0.5, which gives four times the current
    for the same VGS and keeps INN's and INP's off switches equal. The eight samples 1, 2, 16, 21,
-   25, 29, 33 and 39 at slow_cold and 0 C, rerun from their own decks with only the ties changed,
-   end with OUT within 40 mV of mid-rail; 2 and 33 still miss on gain (38.93 and 38.89 dB). By
+   25, 29, 33 and 39 at slow_cold and 0 C, rerun from their own decks (extracted core) with
+   only the ties changed, end with OUT within 40 mV of mid-rail; 2 and 33 still miss on gain
+   (38.93 and 38.89 dB); the whole sign-off run is in doc/notes/yield_drawn_core.rst. By
    hand, each switch now releases about 4 fC of channel charge, and the INP switch's charge
    cancels most of the INN switch's as common mode.
