@@ -16,7 +16,9 @@ xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 
-* junction shot noise, which BSIM4 and the diode leave out
+* shot noise of the pair's junctions on each input well, which BSIM4 leaves out; the well's
+* diode to substrate carries its own shot noise in ngspice, so it is not counted here again
+* (doc/notes/noise_diode_shot.rst)
 * each resistor sits on an isolated node and drives a 10 nS transconductor into an input node,
 * so it adds noise only; its value is set from the operating point below
 rshotp nshotp 0 1m temp=26.85
@@ -44,8 +46,8 @@ xjn jnd jng jns jnw sky130_fd_pr__pfet_01v8_lvt w=320 l=2 as=46.4 ad=52.2 ps=329
 
 .control
 op
-let ijp = abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinp[id])
-let ijn = abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibd]) + abs(@d.xfe.xfb.dinn[id])
+let ijp = abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibd])
+let ijn = abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xjn.msky130_fd_pr__pfet_01v8_lvt[ibd])
 let ij_fa = 1e15*(ijp + ijn)
 echo "junction_fa = $&ij_fa"
 
@@ -65,5 +67,7 @@ alter rshotn = $rshot_n
 noise v(out) vsigp dec 20 0.5 150
 let irn_uv = 1e6*inoise_total
 echo "irn_uv = $&irn_uv"
+setplot previous
+wrdata noise_density.dat inoise_spectrum
 .endc
 .end
