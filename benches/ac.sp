@@ -1,20 +1,15 @@
 ember-bridge small-signal response from the bridge
 vdd vdd 0 {vdd}
 
-* bridge: four 10k arms on their own excitation, signal in series with each output arm
-vexc exc 0 {vdd}
-rarm1 exc bpi 10k
-rarm2 bpi 0 10k
-rarm3 exc bni 10k
-rarm4 bni 0 10k
+* bridge, the signal in series with each output arm
+.include benches/bridge.inc
 vsigp brp bpi dc 0 ac 0.5
 vsign brn bni dc 0 ac 0.5 180
 
 .include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
-xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+.include benches/load.inc
 
 * the INN stack alone, swept with OUT from rail to rail against a VREF source of its own
 vstkref stkref 0 {vdd/2}

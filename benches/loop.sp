@@ -2,11 +2,7 @@ ember-bridge main loop gain, broken at OUT
 vdd vdd 0 {vdd}
 
 * bridge on its own excitation
-vexc exc 0 {vdd}
-rarm1 exc brp 10k
-rarm2 brp 0 10k
-rarm3 exc brn 10k
-rarm4 brn 0 10k
+.include benches/bridge.inc
 
 * signoff supplies only the cells that a deck instantiates, and this one uses the parts of
 * ember_ota without ember_ota itself
@@ -21,7 +17,7 @@ xpor1 vdd 0 pbias1 por porb ember_por
 xcore1 vdd 0 inp1 inn1 a1 pbias1 vg1 d11 d21 porb ember_ota_core
 xvg1 vdd 0 vg1 vg1 pbias1 nbias1 vref1 vrefh1 ember_ota_vgloop
 xservo1 vdd 0 b1 vref1 pbias1 d11 d21 por ember_ota_servo
-xfb1 brp brn inp1 inn1 b1 vref1 vdd pbias1 0 por porb ember_fb
+xfb1 bpi bni inp1 inn1 b1 vref1 vdd pbias1 0 por porb ember_fb
 xload1a b1 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload1b b1 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 vprobe1 a1 b1 dc 0 ac 1

@@ -2,11 +2,7 @@ ember-bridge replica gate loop gain, broken at VG
 vdd vdd 0 {vdd}
 
 * bridge on its own excitation
-vexc exc 0 {vdd}
-rarm1 exc brp 10k
-rarm2 brp 0 10k
-rarm3 exc brn 10k
-rarm4 brn 0 10k
+.include benches/bridge.inc
 
 * signoff supplies only the cells that a deck instantiates, and this one uses the parts of
 * ember_ota without ember_ota itself
@@ -19,7 +15,7 @@ xpor2 vdd 0 pbias2 por porb ember_por
 xcore2 vdd 0 inp2 inn2 out2 pbias2 b2 d12 d22 porb ember_ota_core
 xvg2 vdd 0 a2 b2 pbias2 nbias2 vref2 vrefh2 ember_ota_vgloop
 xservo2 vdd 0 out2 vref2 pbias2 d12 d22 por ember_ota_servo
-xfb2 brp brn inp2 inn2 out2 vref2 vdd pbias2 0 por porb ember_fb
+xfb2 bpi bni inp2 inn2 out2 vref2 vdd pbias2 0 por porb ember_fb
 xload2a out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload2b out2 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 vprobe2 a2 b2 dc 0 ac 1

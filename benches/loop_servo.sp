@@ -2,11 +2,7 @@ ember-bridge output DC servo loop gain, broken at the servo's sense input
 vdd vdd 0 {vdd}
 
 * bridge on its own excitation
-vexc exc 0 {vdd}
-rarm1 exc brp 10k
-rarm2 brp 0 10k
-rarm3 exc brn 10k
-rarm4 brn 0 10k
+.include benches/bridge.inc
 
 * signoff supplies only the cells that a deck instantiates, and this one uses the parts of
 * ember_ota without ember_ota itself
@@ -20,7 +16,7 @@ xpor3 vdd 0 pbias3 por porb ember_por
 xcore3 vdd 0 inp3 inn3 a3 pbias3 vg3 d13 d23 porb ember_ota_core
 xvg3 vdd 0 vg3 vg3 pbias3 nbias3 vref3 vrefh3 ember_ota_vgloop
 xservo3 vdd 0 b3 vref3 pbias3 d13 d23 por ember_ota_servo
-xfb3 brp brn inp3 inn3 a3 vref3 vdd pbias3 0 por porb ember_fb
+xfb3 bpi bni inp3 inn3 a3 vref3 vdd pbias3 0 por porb ember_fb
 xload3a a3 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 xload3b a3 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
 vprobe3 a3 b3 dc 0 ac 1

@@ -1,20 +1,15 @@
 ember-bridge input-referred noise, 0.5 to 150 Hz
 vdd vdd 0 {vdd}
 
-* bridge: four 10k arms on their own excitation; the reference source sits in one arm
-vexc exc 0 {vdd}
-rarm1 exc bpi 10k
-rarm2 bpi 0 10k
-rarm3 exc bni 10k
-rarm4 bni 0 10k
+* bridge, the reference source in one output arm
+.include benches/bridge.inc
 vsigp brp bpi dc 0 ac 1
 vsign brn bni dc 0
 
 .include cells/ember_ota.spice
 .include cells/ember_frontend.spice
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
-xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+.include benches/load.inc
 
 * shot noise of the pair's junctions on each input well, which BSIM4 leaves out; the well's
 * diode to substrate carries its own shot noise in ngspice, so it is not counted here again

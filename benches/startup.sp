@@ -9,16 +9,10 @@ rsupply supply vdd 10
 vidd vdd vddcore 0
 
 * bridge on its own excitation, out of idd
-vexcite excite 0 pwl(0 0 1m {vdd})
-rarm1 excite brp 10k
-rarm2 brp 0 10k
-rarm3 excite brn 10k
-rarm4 brn 0 10k
+.include benches/bridge.inc
 
-xfrontend vddcore 0 brp brn out vref pbias inp inn ember_frontend
-* 2 pF load in two plates
-xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
-xload2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35
+xfrontend vddcore 0 bpi bni out vref pbias inp inn ember_frontend
+.include benches/load.inc
 
 * copy of the unit current
 xprobe probe pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

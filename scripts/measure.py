@@ -262,52 +262,6 @@ def margins(frequency, loop_gain, reference=None):
     return Margins(unity_gain_frequency=10 ** crossing, phase_margin=180 + math.degrees(phase_at))
 
 
-# bias stack
-
-def stack_sag(voltages):
-    """Largest distance of an inner node from the line between the chain ends.
-
-    The nodes are taken as evenly spaced along the chain (equal elements).
-    """
-    voltages = _samples(voltages, "voltages")
-    if voltages.size < 3:
-        raise MeasurementError("a chain needs at least one inner node")
-    position = np.arange(voltages.size) / (voltages.size - 1)
-    line = voltages[0] + (voltages[-1] - voltages[0]) * position
-    return float(np.max(np.abs(voltages[1:-1] - line[1:-1])))
-
-
-# start-up
-
-def first_crossing(time, waveform, fraction, final=None):
-    """Time at which the waveform first reaches fraction * final.
-
-    The final value defaults to the last sample. The level is approached from
-    the side the waveform starts on, so rising and falling waveforms both work.
-    """
-    time = _samples(time, "time")
-    waveform = _samples(waveform, "waveform")
-    _same_length(time, waveform)
-    _strictly_increasing(time, "time")
-    final = waveform[-1] if final is None else float(final)
-    fraction = float(fraction)
-    if not (math.isfinite(final) and math.isfinite(fraction)):
-        raise MeasurementError("final value and fraction must be finite")
-    if final == 0:
-        raise MeasurementError("final value is zero")
-
-    level = fraction * final
-    side = np.sign(waveform - level)
-    if side[0] == 0:
-        return float(time[0])
-    reached = np.flatnonzero(side != side[0])
-    if reached.size == 0:
-        raise MeasurementError(f"waveform never reaches {level:.6g}")
-    index = reached[0]
-    step = (level - waveform[index - 1]) / (waveform[index] - waveform[index - 1])
-    return float(time[index - 1] + step * (time[index] - time[index - 1]))
-
-
 # settling
 
 def _inside_record(time, instant, name):
@@ -651,22 +605,6 @@ def _paired_vector_count(path, minimum, description):
     return columns // 2
 
 
-def _run_sag(options):
-    path = Path(options.file)
-    count = _paired_vector_count(path, 3, "a chain of real node voltages")
-    names = [f"node{index}" for index in range(count)]
-    _, vectors = read_wrdata(path, names)
-    _real(vectors, path)
-    voltages = [vectors[name][-1] for name in names]
-    return [("stack_sag_mv", 1e3 * stack_sag(voltages))]
-
-
-def _run_startup(options):
-    time, vectors = read_wrdata(options.file, ["waveform"])
-    _real(vectors, options.file)
-    return [(options.name, 1e3 * first_crossing(time, vectors["waveform"], options.fraction))]
-
-
 def _run_settle(options):
     count = _paired_vector_count(options.file, 2, "OUT, VDD and further real node voltages")
     names = ["out", "vdd"] + [f"node{index}" for index in range(3, count + 1)]
@@ -785,26 +723,11 @@ def _parser():
     command.set_defaults(command=_run_loop)
 
     command = commands.add_parser(
-        "sag", help="largest inner-node deviation of a bias stack",
-        description="FILE holds 'wrdata FILE v(n0) v(n1) ... v(nN)' along the stack, ends first and "
-                    "last, from an op or transient run (the last row is used). Prints stack_sag_mv.")
-    command.add_argument("file")
-    command.set_defaults(command=_run_sag)
-
-    command = commands.add_parser(
         "op", help="fail unless every operating point in an ngspice log converged as DC",
         description="FILE is the ngspice log of a run. Exits 1 if an operating point came from "
                     "ngspice's transient fallback or did not converge. Prints nothing.")
     command.add_argument("file")
     command.set_defaults(command=_run_op)
-
-    command = commands.add_parser(
-        "startup", help="time to reach a fraction of the final value",
-        description="FILE holds 'wrdata FILE x' from a transient run. Prints NAME in ms.")
-    command.add_argument("file")
-    command.add_argument("--fraction", type=float, default=0.9)
-    command.add_argument("--name", type=_figure_name, default="t90_ms")
-    command.set_defaults(command=_run_startup)
 
     command = commands.add_parser(
         "settle", help="settling of OUT on VDD/2 after the supply ramp",

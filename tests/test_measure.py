@@ -388,69 +388,6 @@ def test_tian_on_ngspice_runs_of_an_rc_loop():
     assert result.phase_margin == pytest.approx(margin, abs=0.1)
 
 
-# stack sag
-
-@pytest.mark.parametrize("worst", [1, 2, 3, 4])
-def test_stack_sag_finds_the_worst_node_in_both_orders(worst):
-    straight = np.linspace(0.8, 0.0, 6)
-    sagging = straight.copy()
-    sagging[1:-1] += 0.004
-    sagging[worst] -= 0.021
-    assert measure.stack_sag(sagging) == pytest.approx(0.017, abs=1e-12)
-    assert measure.stack_sag(sagging[::-1]) == pytest.approx(0.017, abs=1e-12)
-
-
-def test_stack_sag_of_a_straight_or_bowed_chain():
-    assert measure.stack_sag(np.linspace(0.1, 0.7, 9)) == pytest.approx(0.0, abs=1e-15)
-    bowed = np.linspace(0.0, 0.6, 5) + np.array([0, 0.01, 0.03, 0.01, 0])
-    assert measure.stack_sag(bowed) == pytest.approx(0.03, abs=1e-12)
-    assert measure.stack_sag(-bowed) == pytest.approx(0.03, abs=1e-12)
-
-
-@pytest.mark.parametrize("voltages", [[0.8, 0.0], [0.8, np.nan, 0.0], []])
-def test_stack_sag_rejects_short_or_nan_chains(voltages):
-    with pytest.raises(MeasurementError):
-        measure.stack_sag(voltages)
-
-
-# first crossing
-
-def test_first_crossing_interpolates_linearly():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    assert measure.first_crossing(time, [0.0, 0.5, 1.5, 2.0], 0.5) == pytest.approx(1.5)
-    assert measure.first_crossing(time, [0.0, 0.5, 1.5, 2.0], 0.2) == pytest.approx(0.8)
-
-
-def test_first_crossing_on_rising_and_falling_waveforms():
-    tau = 2e-3
-    time = np.linspace(0, 40e-3, 40001)
-    rising = 5e-9 * (1 - np.exp(-time / tau))
-    falling = -1 + np.exp(-time / tau)
-    from_above = 0.2 + 0.8 * np.exp(-time / tau)
-    assert measure.first_crossing(time, rising, 0.9) == pytest.approx(tau * math.log(10), rel=1e-5)
-    assert measure.first_crossing(time, falling, 0.9) == pytest.approx(tau * math.log(10), rel=1e-5)
-    assert measure.first_crossing(time, from_above, 1.5) == pytest.approx(tau * math.log(8), rel=1e-5)
-    assert measure.first_crossing(time, rising, 0.25, final=1e-8) == pytest.approx(tau * math.log(2), rel=1e-5)
-
-
-def test_first_crossing_takes_the_first_of_several():
-    time = np.linspace(0, 10, 1001)
-    ringing = 1 - np.exp(-time) * np.cos(3 * time)
-    first = measure.first_crossing(time, ringing, 0.9)
-    assert first < 1.0
-    assert ringing[time < first].max() < 0.9
-
-
-def test_first_crossing_raises_when_never_reached_or_nan():
-    time = np.linspace(0, 1, 101)
-    with pytest.raises(MeasurementError):
-        measure.first_crossing(time, 1 - np.exp(-time / 0.1), 1.2)
-    with pytest.raises(MeasurementError):
-        measure.first_crossing(time, np.where(time > 0.5, np.nan, time), 0.9, final=1.0)
-    with pytest.raises(MeasurementError):
-        measure.first_crossing(time[::-1], time, 0.9)
-
-
 # settling time
 
 def test_settling_time_interpolates_the_signed_deviation():
@@ -843,26 +780,6 @@ def test_command_loop_with_swapped_runs_fails():
     assert result.stdout == "" and result.stderr
 
 
-def test_command_sag(tmp_path):
-    voltages = np.array([0.8, 0.61, 0.385, 0.2, 0.0])
-    columns = []
-    for value in voltages:
-        columns += [np.full(2, voltages[0]), np.full(2, value)]
-    result = run_command("sag", write_columns(tmp_path / "stack.txt", *columns))
-    assert result.returncode == 0, result.stderr
-    assert names(result.stdout) == ["stack_sag_mv"]
-    assert figures(result.stdout)["stack_sag_mv"] == pytest.approx(15.0, abs=1e-6)
-
-
-def test_command_startup(tmp_path):
-    time = np.linspace(0, 40e-3, 4001)
-    path = write_columns(tmp_path / "startup.txt", time, 5e-9 * (1 - np.exp(-time / 2e-3)))
-    result = run_command("startup", path)
-    assert result.returncode == 0, result.stderr
-    assert names(result.stdout) == ["t90_ms"]
-    assert figures(result.stdout)["t90_ms"] == pytest.approx(2 * math.log(10), rel=1e-4)
-
-
 def test_command_settle(tmp_path):
     time, out, supply = power_on_record(decay(-1))
     path = write_columns(tmp_path / "settle.txt", time, out, time, supply, time, 0.4 * supply)
@@ -904,9 +821,6 @@ def test_command_recover(tmp_path):
     ["tone", "{absent}", "--frequency", "20", "--periods", "4"],
     ["band", "{garbled}", "--reference", "20"],
     ["loop", "{garbled}", "{garbled}"],
-    ["sag", "{garbled}"],
-    ["sag", "{absent}"],
-    ["startup", "{nan}"],
     ["loop", "{garbled}", "{garbled}", "--prefix", "bad name"],
     ["tone", "{garbled}"],
     ["settle", "{garbled}", "--ramp", "0.5", "--stop", "3"],
