@@ -1,5 +1,9 @@
 # Measurement cases
 
+`datasheet/` is typed in for `tests/test_datasheet.py`. `table.md` and `values.csv` hold three rows at tt and slow_cold: gain on the configured netlists, model_noise from the model bench (missed), and power_on_settling on the schematic at two bridge offsets. `limits.toml` and `config.toml` define those rows; the configuration includes the limits and declares ember_ota_core drawn. `ac.dat` holds frequency, real and imaginary columns with magnitudes 5, 100, 100 and 10, which are 14.0, 40, 40 and 20 dB. `powerup.dat` holds time, OUT, time and VDD. `model.json` is a model bench record for tt, and `readme.md` carries the results markers. The noise record and the slow_cold records are left out of the run on purpose.
+
+`records_channel.json` is typed in for `tests/test_records.py`: one channel of the model's JSON form. Its gain and corners are near the typical corner's; its distortion, headroom, noise split, servo range and bias corner are round values chosen for the test, not results.
+
 `crossings_limits.toml` and `crossings_values.csv` are typed in for `tests/test_crossings_table.py`: two corners, three rows, a value at a supply of its own and two bridge offsets that share a cell, with some values outside their limits.
 
 The other files are ngspice 45 output (data and logs) kept as known answers for `tests/test_measure.py`. Each one is made by the deck beside it, run in batch mode from this folder, and must be regenerated together with the deck if the deck changes.
