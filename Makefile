@@ -1,4 +1,5 @@
 CONFIG := signoff/ember_bridge.toml
+comma := ,
 PYTHON ?= python3
 CORNER ?= tt
 VDD ?=
@@ -15,19 +16,22 @@ build/.setup: requirements.txt
 	command -v signoff ngspice patch >/dev/null
 	mkdir -p build && touch $@
 
-sim: setup
+# every bench simulates the drawn core's extraction, so each target that simulates draws it first
+sim: setup layout
 	signoff sim $(CONFIG) tran --corner $(CORNER) $(AT)
 
-yield: setup
+yield: setup layout
 	signoff sim $(CONFIG) mismatch --corner slow_cold --samples 40 $(AT)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# each run's folder gets the revision it was made on, which the datasheet names
 check: setup layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
+	  git describe --always --dirty > build/signoff/$$(basename $$config .toml)/revision; \
 	done
 
 test: pytest check
@@ -43,16 +47,31 @@ layout-png: layout
 extract: layout
 	signoff run signoff/ember_ota_core.toml
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# the model at the five corners from its block simulations, then its long sensor records,
+# written to doc/model_records.rst with the output spectrum at tt
+MODEL_CORNERS := tt slow_cold fast_hot sf_hot fs_cold
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/model
+	$(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),build/model/spec/model/$(corner)/model.json) \
+	  --minutes 10 --out doc/model_records.rst --plot doc/model_spectrum.png \
+	  --run "make model on revision $$(git describe --always --dirty), parameters from the model's block simulations with the OTA core extracted"
+
+# the datasheet and the README's results table from the last sign-off run of the front end;
+# with no run on this revision, one is made first
+datasheet: setup layout
+	if [ "$$(cat build/signoff/ember_bridge/revision 2>/dev/null)" != "$$(git describe --always --dirty)" ]; then \
+	  signoff run $(CONFIG) || exit 1; \
+	  git describe --always --dirty > build/signoff/ember_bridge/revision; \
+	fi
+	$(PYTHON) scripts/datasheet.py --run-dir build/signoff/ember_bridge --limits signoff/ember_bridge.limits.toml \
+	  --config $(CONFIG) --out doc/datasheet.md --plots doc/datasheet --readme README.md
 
 clean:
 	rm -rf build
 
 # the ac bench at fast_hot at gmin 1e-15 and 1e-16, recorded in doc/gmin_check.rst;
 # missed rows are expected here and do not stop the second run
-gmin-check: setup
+gmin-check: setup layout
 	mkdir -p build
 	sed 's/gmin=1e-15/gmin=1e-16/' $(CONFIG) > build/ember_bridge_gmin16.toml
 	-signoff sim $(CONFIG) ac --corner fast_hot
@@ -60,7 +79,7 @@ gmin-check: setup
 
 # power-up from a 1 ms ramp with a static bridge offset of -10 and +10 mV, 0 and 70 C (row
 # power_on_settling), at one corner
-powerup: setup
+powerup: setup layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) $(AT)
 
 # the crossings of the specification's ranges, outside CI, recorded in doc/crossings.rst;
