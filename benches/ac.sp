@@ -11,22 +11,12 @@ vsign brn bni dc 0 ac 0.5 180
 xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
 .include benches/load.inc
 
-* the INN stack alone, swept with OUT from rail to rail against a VREF source of its own
-vstkref stkref 0 {vdd/2}
-vstkin stkin 0 {vdd/2}
-vstkout stkout 0 {vdd/2}
-xstk stkin stkout stkref stkout 0 ember_fb_stack
-
 * start the DC solution at mid-rail on the nets that the TOhm stacks hold; this helps the
 * Newton and gmin steps, and the post refuses a point that only ngspice's transient op found
 .nodeset v(vref)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2} v(xfe.xota.xservo.state)={vdd/2}
 
 .control
 op
-let supply = v(vdd)
-set supply = "$&supply"
-let sweep_step = v(vdd)/10
-set sweep_step = "$&sweep_step"
 let vin_low = v(inp) - (v(inp) gt v(inn))*(v(inp) - v(inn))
 let vsb_mv = 1000*(v(xfe.xota.xcore.s) - vin_low)
 let vg_mv = 1000*v(xfe.xota.vg)
@@ -57,7 +47,7 @@ let servo_state_mv = 1000*(v(xfe.xota.xservo.state) - v(vref))
 echo "servo_state_mv = $&servo_state_mv"
 
 * the servo's sense tail against its state node's leakage, the difference of the currents that
-* the two mirrors put on the state; the plan asks for ten times at 70 C
+* the two mirrors put on the state; the tail should be ten times the leakage at 70 C
 let servo_tail_pa = 1e12*@m.xfe.xota.xservo.xtc.msky130_fd_pr__pfet_01v8[id]
 let servo_leak_pa = 1e12*abs(@m.xfe.xota.xservo.xpo.msky130_fd_pr__pfet_01v8[id] - @m.xfe.xota.xservo.xno1.msky130_fd_pr__nfet_01v8_lvt[id])
 echo "servo_tail_pa = $&servo_tail_pa"
@@ -70,11 +60,5 @@ echo "rb_gohm = $&rb_gohm"
 ac dec 20 1u 100k
 wrdata ac.dat v(out)
 
-* current from the stack into VREF with OUT from rail to rail in tenths of the supply; each point
-* solves the whole front end as well, so the sweep is kept short
-dc vstkout 0 $supply $sweep_step
-let stack_vref = abs(i(vstkref))
-let stack_vref_pa = 1e12*vecmax(stack_vref)
-echo "stack_vref_pa = $&stack_vref_pa"
 .endc
 .end

@@ -18,7 +18,9 @@ save v(out) v(brp) v(bpi) v(brn) v(bni) i(vidd)
 * the record runs 10 s from zero: after the tone starts the servo takes seconds to settle the
 * offset that the tone's swing leaves at its sense pair, and a 2 s record read 4.6 % THD at ff,
 * 0.65 V and 70 C where 10 s and 20 s records agree (doc/notes/transient_method.rst)
-tran 0.2m 10 0 0.2m uic
+* a maximum step of 0.5 ms, 100 points a period, reads the gain and THD of the 0.2 ms step
+* that the bench used before within 0.001 dB and 1 % of the THD (doc/notes/bench_cpu_time.rst)
+tran 0.5m 10 0 0.5m uic
 let bridge = v(brp) - v(bpi) - v(brn) + v(bni)
 wrdata tone.dat v(out) bridge
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, and a second reading added
-cases I1 to I3. When the DC path was rebuilt, a third reading of its plan added D1 to D4, and P1 to
+The design was reviewed before it was built, by reading and hand calculation, and a second reading added
+cases I1 to I3. When the DC path was rebuilt, a reading of its new design added D1 to D4, and P1 to
 P6 are the faults that simulation of the first cut found in its DC path. Each finding below has
 its failing case, its severity, the fix taken and the test or run that covers it. "Pending" means
 that the covering row runs and prints its figure but is not met yet, and stands in
@@ -122,7 +122,7 @@ other blocks as schematics, unless the entry says otherwise.
        the stack pole lies above the bias zero, so the rule of three does not apply.
      - blocks f_low
      - The servo crossing is set near 0.1 to 0.25 Hz, not from the bias zero; Cin is about 29 pF
-       with Cf about 270 fF, the plan's first remedy, which lowers the bias zero; the replica
+       with Cf about 270 fF, the first remedy for fast_hot, which lowers the bias zero; the replica
        gives 1.3 times the input wells' leakage, not 1.5.
      - rows f_low (0.201 Hz at fast_hot, at most 0.3) and servo_phase_margin (41.2 degrees at
        fast_hot); servo_crossing misses at tt and fast_hot (doc/notes/servo_crossing.rst,
@@ -221,7 +221,8 @@ other blocks as schematics, unless the entry says otherwise.
      - blocks function at fs
      - Not mended after five recorded attempts (doc/notes/correction_pair_skew.rst); gating the
        pair from VG mended fs at 0 C but cost f_low and THD at fast_hot and yield at 70 C.
-     - Crossing runs (doc/crossings.rst); pending as crossing_fs_low_supply.
+     - Rows at fs_cold (gain, function, thd, f_low_min, power_on_settling at 70 C), pending with
+       their figures; crossing runs (doc/crossings.rst).
    * - X2
      - sf, 0.65 V, 70 C: the power-on pulse never formed, because its latch held the early state
        of the supply ramp, and OUT took 5.7 s to settle.
@@ -241,7 +242,7 @@ other blocks as schematics, unless the entry says otherwise.
      - blocks thd at sf
      - Not mended; the sense pair at a lower W/L, Cc halved and Cq doubled were tried
        (doc/notes/thd_low_supply_hot.rst).
-     - Crossing runs (doc/crossings.rst); pending as crossing_sf_low_supply.
+     - Row thd at sf_hot and 70 C, pending with its figure; crossing runs (doc/crossings.rst).
    * - X5
      - fast_hot, 70 C, powerup bench: one step across POR's falling edge was accepted with VREF
        at -0.7 V and VREFH at 642 V, and the record was refused.
@@ -255,3 +256,51 @@ other blocks as schematics, unless the entry says otherwise.
      - The post reads a singular matrix as the end of the method that met it
        (doc/notes/operating_point_search.rst).
      - ac bench rows at slow_cold; known-answer tests of the op post in tests/test_measure.py.
+   * - M1
+     - every corner, noise bench: the shot-noise injector summed the pair's junctions and the
+       input wells' diodes to substrate, whose shot noise ngspice already gives, so the diodes
+       were counted twice; irn_uv read 20.95 uV at fast_hot where 19.45 uV is right.
+     - bench reads high
+     - The injector carries the pair's junctions alone (doc/notes/noise_diode_shot.rst).
+     - noise row at every corner; the model's noise, which counts each junction once, agrees
+       with it within the row model_noise.
+   * - S1
+     - tt: VDD and the bridge excitation step from 0.8 V to 0.65 V with 1 ms edges; the servo's
+       state capacitor returns to VSS while its correction pair compares the state with VREF, so
+       OUT reaches 15 mV above VSS and stays outside 60 mV of VDD/2 for 1.7 s and 2.0 s after the
+       edges.
+     - blocks use on a coin cell
+     - Not built yet: the state capacitor and every other stored DC that a loop compares with
+       VREF are to return to VREF.
+     - Not covered yet; the supply bench and the rows supply_step and psrr are listed in
+       signoff/pending.
+   * - S2
+     - fast_hot, 100 ms supply ramp: the power-on pulse, timed from the bias current, releases at
+       VDD = 0.45 V and OUT settles 5.3 s after the ramp.
+     - blocks power_on_settling for slow ramps
+     - Not built yet: a pulse that also waits for VDD near 0.6 V and re-arms below about 0.45 V.
+     - Not covered yet; power_on_settling at a 100 ms ramp and the brown-out case are listed in
+       signoff/pending.
+   * - S3
+     - slow_cold, a lasting 20 mV bridge step: the servo corrects about 10 mV at the input, so OUT
+       holds a rail until the input bias path removes the rest, about 310 s.
+     - serious for a strain patch
+     - Not built yet: an overload detector that fires the power-on ties again.
+     - Not covered yet; the row overload is listed in signoff/pending. The model's long records
+       show lasting shifts that never recover within their records (doc/model_records.rst).
+   * - S4
+     - the kit's mixed corners move each device further than ss and ff; at fs, 0.65 V the servo's
+       correction pair sits in triode, and at sf, 0.65 V, 70 C THD is above 1 %.
+     - blocks gain, f_low and thd at real process extremes
+     - The corners sf_hot and fs_cold are in the locked limits, so every row runs at five corners;
+       the circuit is not mended yet (X1, X4).
+     - Every row at the five corners; the misses at sf_hot and fs_cold stand in signoff/pending
+       with their figures.
+   * - S5
+     - every corner: the core's open-loop gain at 20 Hz is 55.4 dB at slow_cold against a noise
+       gain of 41 dB, a loop gain near 5, so gain, THD and yield pass with thin margins.
+     - serious, margins
+     - Not built yet: a core gain of at least 66 dB at every corner.
+     - row core_gain of the core's configuration (at least 55 dB today); the model prints the
+       loop's margin and gain at every corner.
+

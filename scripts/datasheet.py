@@ -225,7 +225,9 @@ def tag_of(spec, netlists, drawn):
         return "no value"
     if len(netlists) > 1:
         raise DatasheetError(f"values.csv gives row {spec['name']} both {' and '.join(sorted(netlists))} values")
-    if netlists == {"schematic"} or not drawn:
+    # signoff writes "schematic" for a row whenever any block of its bench came from a schematic,
+    # so a configuration that draws a block simulates that block extracted in every row
+    if not drawn:
         return "schematic"
     return "extracted"
 
@@ -350,9 +352,9 @@ def datasheet(results, corners, pins, curves, drawn, run, out, plots, core_pictu
     lines += conditions_table(corners) + [""]
 
     lines += ["## Results", "",
-              f"Every value comes from {run}. {source_sentence(drawn)} Rows marked schematic were "
-              "simulated on schematics alone, and rows marked model take their figure from the "
-              "behavioural model of the front end. Worst is the value with the least margin against "
+              f"Every value comes from {run}. {source_sentence(drawn)} Rows marked model take their "
+              "figure from the behavioural model of the front end, whose parameters come from block "
+              "simulations with the same netlists. Worst is the value with the least margin against "
               "its limit, and Where gives the corner and conditions at which it was found. A row that "
               "is not met keeps the status that the run gave it.", ""]
     lines += results_table(results, run) + [""]

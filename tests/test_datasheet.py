@@ -72,7 +72,7 @@ def test_each_row_is_tagged_with_its_source(run, order):
     assert generate(run) == 0
     rows = results((run / "doc" / "datasheet.md").read_text())
     assert {name: row["Source"] for name, row in rows.items()} == {
-        "gain": "extracted", "model_noise": "model", "power_on_settling": "schematic"}
+        "gain": "extracted", "model_noise": "model", "power_on_settling": "extracted"}
 
 
 def test_worst_value_where_and_status_are_carried_through(run):
@@ -129,7 +129,7 @@ def test_curves_are_drawn_small_and_missing_ones_are_named(run):
     assert "slow_cold is missing from this curve because the run holds no ac.dat for it." in text
     assert "tt offset=0.01, slow_cold offset=-0.01 and slow_cold offset=0.01 are missing" in text
     assert f"From the ac bench at tt (extracted), {RUN}." in text
-    assert f"From the powerup bench at tt with offset at -0.01 (schematic), {RUN}." in text
+    assert f"From the powerup bench at tt with offset at -0.01 (extracted), {RUN}." in text
     assert f"From the model bench at tt (model), {RUN}." in text
 
 

@@ -21,7 +21,7 @@ Later change
    With the rebuilt DC path the devices are w = 12.6 um, l = 1.2 um (W/L = 10.5 against 2.1). At
    ss and 0 C a standard-VT pfet with all of VREF across it passes about 0.12 fA per unit of
    W/L, so at W/L = 2.1 the three bias devices a side could not carry the floor's current and
-   the input bias resistance at slow_cold was about 6e13 Ohm, above the plan's 1e13 Ohm; at
+   the input bias resistance at slow_cold was about 6e13 Ohm, above the DC path's bound of 1e13 Ohm; at
    W/L = 10.5 the ac bench's figure rb_gohm is 9780 GOhm at slow_cold (schematic, 2026-12-25).
    The replica well is 400 um^2, so the bias is 1.3 times the input well's leakage instead of
    1.5, which raises the bias resistance at 70 C and keeps the bias zero under the servo's

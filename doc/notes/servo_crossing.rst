@@ -2,8 +2,8 @@ Servo crossing over the corners
 ===============================
 
 Failure
-   The plan asks for the servo's crossing between 0.09 and 0.15 Hz at every corner (row
-   servo_crossing). The servo is an integrator whose gain is set by bias currents, so its
+   The row servo_crossing holds the servo's crossing between 0.09 and 0.15 Hz at every
+   corner. The servo is an integrator whose gain is set by bias currents, so its
    crossing follows the PBIAS unit current (7.6 nA at slow_cold, 10.3 nA at tt, 14.4 nA at
    fast_hot in the loop_servo deck's operating point), the state capacitor's corner and the
    main loop's noise gain, a spread of about two before any error of the current dividers.

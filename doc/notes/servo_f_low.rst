@@ -16,7 +16,7 @@ Fix
    0.3 Hz (ac bench, schematic, 2026-12-25).
 
 Cost
-   About 14,400 um^2 of MIM more than the plan's budget, and a servo that is slower at every
+   About 14,400 um^2 of MIM more than the MIM budget, and a servo that is slower at every
    corner. It does not make the servo loop stable (servo loop stability note).
 
 Superseded

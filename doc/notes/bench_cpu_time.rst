@@ -1,0 +1,27 @@
+CPU time of a sign-off run at five corners
+==========================================
+
+Failure
+   With the corners sf_hot and fs_cold in the locked limits and the model bench added, one
+   ``signoff run signoff/ember_bridge.toml`` took 27,300 CPU-seconds on this machine with eight
+   runs at once, against 3 CPU-hours for all the simulations of one CI run on two cores. By the
+   sums of the run folders' times, the mismatch samples (80 runs) took 45 % of it, the tran bench
+   (15 runs of a 10 s record) 28 % and the ac bench (16 runs) 13 %. Most of the ac bench's time
+   went to its sweep of the INN stack's junction current, whose eleven points each solved the
+   whole front end again, each by gmin stepping under the kit's compatibility mode.
+
+Fix
+   - The stack's sweep moved to a deck of its own, benches/stack.sp, with the feedback network on
+     sources around it; its figure is unchanged (0.0014884 pA at tt and 0.12746 pA at fast_hot,
+     as in the ac bench before) and it runs in about 2 s.
+   - The tran bench reads its tone at a maximum step of 0.5 ms instead of 0.2 ms. At 0.65 V and
+     70 C the two steps read THD of 1.2093 % and 1.2052 % at sf_hot, 0.9773 % and 0.9701 % at
+     fast_hot, and 0.4022 % and 0.4031 % at tt, and the same gain to 0.001 dB (tran bench,
+     extracted core).
+   - The mismatch bench keeps its 8 s record at a maximum step of 1 ms instead of 0.5 ms. Over
+     the first 24 samples at 70 C and 23 at 0 C every sample's pass figure was the same, the gain
+     within 0.0076 dB and OUT's DC within 3.7 mV (mismatch bench at slow_cold, extracted core).
+     A 4 s record at 1 ms was tried first and kept the pass count at 0 C (38 of 40), but at 70 C
+     it passed 25 of 40 against 37 of 40. A 4 s record at 0.5 ms moved OUT's DC at 70 C by up to
+     30 mV in the first four samples, so the short record ends before the servo has settled the
+     offset that the tone's swing leaves, and the record stays 8 s.

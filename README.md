@@ -100,72 +100,18 @@ node voltages, since the extracted devices have no names to probe.
 
 ## Results
 
-The extracted columns come from the sign-off run of `.ci/run` on a clean clone of revision
-bd47819, 2026-12-25 (`signoff run signoff/ember_bridge.toml`), with the OTA core simulated from
-its extracted netlist and every other block from its schematic. The schematic columns come from
-`signoff sim signoff/ember_bridge.toml tran ac noise loop loop_replica loop_servo startup
---corner tt,slow_cold,fast_hot --schematic --samples 0` on the same revision, in which the core
-is its schematic without estimated wire loads; the mismatch, powerup and recover benches were not
-run on the schematic. Corners are those of the locked limits (tt: 0.8 V, 27 C; slow_cold: ss,
-0.65 V, 0 C, res and cap high; fast_hot: ff, 1.0 V, 70 C, res and cap low). THD is at 0.65 V and
-yield at slow_cold and 0.65 V, at the temperature shown; source_bulk is the worse of 0.65 V and
-1.0 V; power_on_settling is the worst of -10 and +10 mV bridge offset at 0 and 70 C.
+The table below is written by scripts/datasheet.py (`make datasheet`) from the sign-off run that
+it names, with the OTA core simulated from its extracted netlist and every other block from its
+schematic. The corners are those of the locked limits: tt (0.8 V, 27 C), slow_cold (ss, 0.65 V,
+0 C, passives high), fast_hot (ff, 1.0 V, 70 C, passives low), sf_hot (sf, 0.65 V, 70 C) and
+fs_cold (fs, 0.65 V, 0 C). Each figure is the worst over the row's corners and conditions; the
+datasheet, doc/datasheet.md, gives the pins, the operating conditions and the main curves beside
+it. Rows whose figure comes from the model are tagged model.
 
-| Row | Limit | extracted tt | extracted slow_cold | extracted fast_hot | schematic tt / slow_cold / fast_hot | Status |
-|---|---|---|---|---|---|---|
-| function_tt: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | | | 40.68 (tt) | met |
-| function: 20 Hz tone gain, tran, dB | 39 to 41 | 40.53 | 39.47 | 40.66 | 40.68 / 39.76 / 40.66 | met |
-| gain: midband gain, ac, dB | 39 to 41 | 40.54 | 39.52 | 40.66 | 40.69 / 39.83 / 40.66 | met |
-| f_low: lower -3 dB corner, Hz | at most 0.3 | 0.150 | 0.101 | 0.199 | 0.153 / 0.107 / 0.199 | met |
-| f_high: upper -3 dB corner, Hz | at least 150 | 298 | 228 | 412 | 320 / 237 / 448 | met |
-| source_bulk: pair source above input, mV | at most 100 | 62.4 | 63.1 | 74.3 | 60.4 / 59.7 / 74.1 | met |
-| noise: input-referred, 0.5 to 150 Hz, uV | at most 50 | 15.4 | 16.1 | 21.0 | 15.4 / 16.0 / 20.9 | met |
-| thd at 0 C, % | at most 1 | 0.54 | 0.54 | 0.42 | 0.61 / 0.63 / 0.46 | met |
-| thd at 70 C, % | at most 1 | 0.40 | 0.67 | 0.98 | 0.42 / 0.73 / 0.98 | met |
-| phase_margin: main loop, 2 pF load, deg | at least 55 | 92.4 | 99.5 | 92.0 | 91.3 / 97.0 / 92.0 | met |
-| startup: bias at 90 % after 1 ms ramp, ms | at most 20 | 0.63 | 0.97 | 0.49 | 0.63 / 0.97 / 0.50 | met |
-| yield at 0 C | at least 0.9 | | 0.95 (38 of 40) | | not run | met |
-| yield at 70 C | at least 0.9 | | 0.925 (37 of 40) | | not run | met |
-| supply_current at 0.8 V, 27 C, nA | at most 200 | 118.7 | | | 118.7 (tt) | met |
-| model_noise: model against transistors | at most 15 % | | | | | pending: no model yet |
-| low_supply (stretch): gain at 0.55 V, dB | 39 to 41 | | 36.69 | | 37.02 at slow_cold | missed; a stretch row gates nothing |
-| replica_phase_margin (project), deg | at least 55 | 64.9 | 68.7 | 65.5 | 65.6 / 69.3 / 66.2 | met |
-| servo_phase_margin (project), deg | at least 45 | 85.5 | 90.1 | 41.4 | 85.7 / 90.1 / 41.3 | missed at fast_hot, pending |
-| servo_crossing (project), Hz | 0.09 to 0.15 | 0.163 | 0.103 | 0.310 | 0.165 / 0.107 / 0.309 | missed, out of reach after three attempts (pending) |
-| f_low_min (project), Hz | at least 0.05 | 0.150 | 0.101 | 0.199 | 0.153 / 0.107 / 0.199 | met |
-| output_dc (project), mV | within 60 | 2.3 | 7.1 | 3.7 | 2.3 / 6.6 / 3.7 | met |
-| stack_junction (project), pA | at most 10 | 0.0015 | 0.0007 | 0.127 | 0.0015 / 0.0007 / 0.127 | met |
-| power_on_settling (project), s | at most 3 | 0.0053 | 0.0058 | 0.0045 | not run | met |
-| recover (project, stretch) at 2 mV / 20 mV, s | at most 3 | 0.0009 / 0.66 | 0.0011 / 0.0019 | 0.61 / 2.89 | not run | met; gates nothing |
+<!-- results: written by scripts/datasheet.py -->
+<!-- end of results -->
 
-The core's own configuration, signoff/ember_ota_core.toml, passes DRC, LVS and its row core_gain
-on the extracted core: 62.2 dB at tt, 55.4 dB at slow_cold and 64.1 dB at fast_hot, at least
-55 dB (`signoff run signoff/ember_ota_core.toml`, same day).
-
-The sign-off run ends in SIGNOFF OPEN: what fails stands in signoff/pending with its reason. Read
-with it:
-
-- Drawing the core changed three things. The pair's source junctions, which the schematic had
-  left without sidewalls, now set the input nodes' resistance at 70 C, so the servo's margin at
-  fast_hot fell under its 45 degrees (doc/notes/servo_margin_drawn_junctions.rst). The
-  extracted core's gain at 20 Hz at slow_cold is 55.4 dB, against 56.9 dB for the schematic
-  before it was drawn (core bench), which Cf of 11.17 um makes up for
-  (doc/notes/yield_drawn_core.rst). And the dummies of the first drawing shifted junction
-  leakage between the inputs (doc/notes/pair_dummies.rst), which the poly dummies removed.
-- Mismatch samples at slow_cold and 0 C that ended with OUT far from mid-rail had gone to the
-  rail inside the power-on pulse, when the ties could not make INN follow VREF's rise; the ties
-  are four times wider (doc/notes/power_on_ties.rst), and yield is met at 0 and 70 C.
-- The servo's crossing follows its bias current, the state capacitor and the main loop's noise
-  gain, and spreads by about three over the corners, so it cannot sit inside 0.09 to 0.15 Hz
-  everywhere (doc/notes/servo_crossing.rst). The lower corner it sets meets both of its rows.
-- The crossings of the specification's ranges outside these corners are recorded in
-  doc/crossings.rst; fs at 0.65 V fails several rows, and THD at sf, 0.65 V, 70 C is 1.21 %;
-  both stand in signoff/pending.
-- Other printed figures (ac bench, extracted core): the servo's state sits -0.5 mV (tt),
-  37.6 mV (slow_cold) and -12.3 mV (fast_hot) from its midpoint; its sense tail is 0.88 pA at
-  slow_cold and 1.81 pA at fast_hot; the input bias resistance from the bias devices'
-  conductance is 10,500 GOhm at slow_cold; the power-on pulse ends 22.6 ms (fast_hot) to 40.5 ms
-  (slow_cold) after the start of the supply ramp (startup bench, por_ms).
+RESULTS_NOTES
 
 ## Set-up and use
 
@@ -178,14 +124,20 @@ make test         # known-answer tests of the measurement scripts, then signoff 
 ```
 
 `make sim CORNER=slow_cold VDD=0.65 TEMP=0` selects another corner and conditions (corner names
-are those of signoff/ember_bridge.limits.toml: tt, slow_cold, fast_hot). `make yield` runs the 40
-fixed-seed mismatch samples at the slow corner at 0 C and 70 C, `make powerup CORNER=...` the
-power-up bench at one corner, and `make gmin-check` repeats the recorded run of
-doc/gmin_check.rst. `make layout` draws the OTA core into build/gds/ember_ota_core.gds,
+are those of signoff/ember_bridge.limits.toml: tt, slow_cold, fast_hot, sf_hot, fs_cold).
+`make yield` runs the 40 fixed-seed mismatch samples at the slow corner at 0 C and 70 C,
+`make powerup CORNER=...` the power-up bench at one corner, and `make gmin-check` repeats the
+recorded run of doc/gmin_check.rst. Each of these draws the OTA core first, since every bench
+simulates its extraction. `make layout` draws the core into build/gds/ember_ota_core.gds,
 `make extract` runs DRC, LVS, extraction and the core's own row on it (`signoff run
 signoff/ember_ota_core.toml`), `make layout-png` redraws doc/ember_ota_core.png from the GDS, and
-`make crossings` runs the benches at the crossings of doc/crossings.rst, outside CI. The targets
-`make model` and `make datasheet` are not built yet and fail with a message.
+`make crossings` runs the benches at the crossings of doc/crossings.rst, outside CI.
+
+`make model` runs the model bench at the five corners and the model's ten-minute sensor records,
+and writes doc/model_records.rst and doc/model_spectrum.png. `make datasheet` writes
+doc/datasheet.md, its plots in doc/datasheet/ and the README's results table from the last
+sign-off run of the front end, and makes that run first when the folder holds none of this
+revision.
 
 The Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest, klayout).
 
@@ -209,6 +161,9 @@ configuration signoff/ember_bridge.toml adds the benches and the project's own r
 | stack_junction | ac.stack_vref_pa | at most 10 pA | current from the INN stack into VREF with OUT swept from rail to rail |
 | power_on_settling | powerup.settle_s | at most 3 s | time after a 1 ms ramp from which OUT stays within 60 mV of VDD/2 to the end of a 600 s record, bridge offset -10 and +10 mV, 0 and 70 C |
 | recover (stretch) | recover.recover_s | at most 3 s | time to return within 60 mV after a 2 mV or 20 mV bridge step held 0.3 s |
+| model_gain | model.gain_db | 39 to 41 dB | the model's 20 Hz gain from its block simulations |
+| model_phase_margin | model.pm_deg | at least 55 deg | the model's main loop margin from the core's open-loop gain |
+| model_yield, model_yield_hot (stretch) | model.yield | at least 0.9 | the model's 1000-draw yield at slow_cold, 0 C and 70 C |
 
 The powerup post fails a record that ends early and any of 21 saved nodes (every loop's state
 and every teraohm node) more than 0.1 V outside the rails. The main loop bench breaks OUT with
@@ -217,25 +172,39 @@ from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv
 state's DC against its midpoint, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
 resistance from the bias devices' conductance.
 
-Three planted faults are patches applied to a copy of the project. The two circuit faults change
-the core's schematic and its layout script alike, so the copy's drawn core still matches and its
-extraction is what the benches simulate.
+Three planted faults are patches applied to a copy of the project, the two circuit faults each
+aimed at a transistor row and at a row of the model. The circuit faults change the core's
+schematic and its layout script alike, so the copy's drawn core still matches and its extraction
+is what the benches and the model's blocks simulate.
 
-| Fault | Slip | Aimed at | Caught |
+| Fault | Patch | Slip | Aimed at |
 |---|---|---|---|
-| tests/faults/well_to_source.patch | the INP device's wells tied to its own source, as in a gate-driven cell | spec:function_tt | yes |
-| tests/faults/miller_node.patch | Cc returned to D1, the mirror's diode node | spec:phase_margin | no, listed in signoff/pending |
-| tests/faults/merged_wells.patch | the upper INN and INP well islands drawn touching | lvs of ember_ota_core | yes |
+| well_to_source | tests/faults/well_to_source.patch | the INP device's wells tied to its own source, as in a gate-driven cell | spec:function_tt |
+| well_to_source_model | the same | the same | spec:model_gain |
+| miller_node | tests/faults/miller_node.patch | Cc returned to D1, the mirror's diode node | spec:phase_margin |
+| miller_node_model | the same | the same | spec:model_phase_margin |
+| merged_wells | tests/faults/merged_wells.patch | the upper INN and INP well islands drawn touching | lvs of ember_ota_core |
 
 With Cc on D1 the main loop gain's phase leads by about 94 degrees at its crossing, the loop post
-refuses to call that a margin, and signoff does not count a row with no value as caught; the
-midband gain in the ac bench does not move, and the 10 s tran record of function_tt with the loop
-oscillating did not finish in 25 minutes (schematic, revision 6819c94).
+refuses to call that a margin, and signoff does not count a row with no value as caught, so
+miller_node stands in signoff/pending. The model sees the same slip as a right-half-plane pole in
+the two-pole fit of the core's open-loop gain, and its margin is negative.
+
+## Model
+
+model/ holds the Python model of the front end (doc/model.rst). The command bench `model`
+simulates the OTA, the feedback network, the servo, the reference and a unity inverter through
+the corner's header and netlist, fits the closed-loop gain, the corners, the phase margin, the
+noise densities, the distortion and the mismatch spreads, and runs the noise bench beside it for
+the row model_noise. model/records.py runs the long sensor records from the parameters that the
+bench writes.
 
 ## Documents
 
-doc/design_review.rst is the design review table, with the test or run that covers each
-finding. doc/crossings.rst records the benches run at the crossings of the specification's
-ranges, outside CI. doc/notes/ holds one note for each design failure met, with its cause and
-fix, and doc/attempts/ the records of the attempts behind each row that stays missed.
-doc/ember_ota_core.png is written from the GDS by layout/render.py (`make layout-png`).
+doc/datasheet.md is the datasheet, written by `make datasheet`. doc/model.rst describes the model
+and doc/model_records.rst holds its long records, written by `make model`. doc/design_review.rst
+is the design review table, with the test or run that covers each finding. doc/crossings.rst
+records the benches run at the crossings of the specification's ranges, outside CI. doc/notes/
+holds one note for each design failure met, with its cause and fix, and doc/attempts/ the records
+of the attempts behind each row that stays missed. doc/ember_ota_core.png is written from the GDS
+by layout/render.py (`make layout-png`).
