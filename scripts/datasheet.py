@@ -356,7 +356,8 @@ def datasheet(results, corners, pins, curves, drawn, run, out, plots, core_pictu
               "figure from the behavioural model of the front end, whose parameters come from block "
               "simulations with the same netlists. Worst is the value with the least margin against "
               "its limit, and Where gives the corner and conditions at which it was found. A row that "
-              "is not met keeps the status that the run gave it.", ""]
+              "is not met keeps the status that the run gave it, in the run's own words, which say on "
+              "the schematic whenever any block of a bench is a schematic.", ""]
     lines += results_table(results, run) + [""]
 
     lines += ["## Curves", ""]
@@ -464,11 +465,25 @@ def bench_tag(bench, results):
     tags = {result.tag for result in results if bench_of(result.spec) == bench and result.values}
     if len(tags) > 1:
         raise DatasheetError(f"the rows of bench {bench} disagree on their netlist ({', '.join(sorted(tags))})")
-    return tags.pop() if tags else ""
+    if not tags:
+        # a bench whose row gave no value at some point ran on the same netlists as the others
+        tags = {result.tag for result in results if result.values and result.tag != "model"}
+        if len(tags) != 1:
+            return ""
+    return tags.pop()
 
 
 def point_folder(where):
     return where.replace(" ", "_").replace("=", "_")
+
+
+def folder_point(folder, corners):
+    """'tt offset=-0.01' from the run folder tt_offset_-0.01, for a point that values.csv does not name."""
+    corner = corner_of(folder, corners)
+    words = folder[len(corner):].strip("_").split("_")
+    if len(words) % 2 or not words[0]:
+        return corner if not words[0] else folder
+    return " ".join([corner] + [f"{name}={value}" for name, value in zip(words[::2], words[1::2])])
 
 
 def corner_of(folder, corners):
@@ -544,7 +559,8 @@ def at_points(run_dir, corners, results, bench, file):
             wheres |= {point_folder(where): where for _, where in result.values}
     folder = Path(run_dir) / "spec" / bench
     names = sorted(path.name for path in folder.iterdir() if (path / file).is_file()) if folder.is_dir() else []
-    found = [(wheres.get(name, name), corner_of(name, corners), folder / name / file) for name in names]
+    found = [(wheres.get(name) or folder_point(name, corners), corner_of(name, corners), folder / name / file)
+             for name in names]
     order = [corner["name"] for corner in corners]
     found.sort(key=lambda point: order.index(point[1]))
     missing = [where for name, where in wheres.items() if name not in names]

@@ -108,6 +108,14 @@ def test_gain_has_the_known_magnitude():
     assert np.allclose(gain, [20 * np.log10(5), 40, 40, 20])
 
 
+@pytest.mark.parametrize("folder, point", [
+    ("tt", "tt"), ("tt_offset_-0.01", "tt offset=-0.01"),
+    ("slow_cold_offset_0.01_temp_70", "slow_cold offset=0.01 temp=70"), ("tt_offset", "tt_offset")])
+def test_run_folder_names_read_as_points(folder, point):
+    corners = [{"name": "tt"}, {"name": "slow_cold"}]
+    assert datasheet.folder_point(folder, corners) == point
+
+
 def test_power_up_is_out_against_half_the_supply():
     time, offset = datasheet.out_from_mid_rail(CASES / "powerup.dat")
     assert np.allclose(time, [0, 1e-4, 1e-3, 1, 600])
@@ -131,6 +139,21 @@ def test_curves_are_drawn_small_and_missing_ones_are_named(run):
     assert f"From the ac bench at tt (extracted), {RUN}." in text
     assert f"From the powerup bench at tt with offset at -0.01 (extracted), {RUN}." in text
     assert f"From the model bench at tt (model), {RUN}." in text
+
+
+def test_a_bench_whose_row_gave_no_value_still_draws_its_curve(run):
+    values = run / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("power_on_settling,")))
+    table = run / "run" / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(re.sub(r"\| 0\.0061 \|.*$", "|  | s |  |  |  | not measured |", line)
+                               if "OUT stays within" in line else line for line in lines) + "\n")
+    assert generate(run) == 0
+    text = (run / "doc" / "datasheet.md").read_text()
+    assert (run / "doc" / "datasheet" / "powerup.png").exists()
+    assert f"From the powerup bench at tt with offset at -0.01 (extracted), {RUN}." in text
+    assert results(text)["power_on_settling"]["Source"] == "no value"
 
 
 def test_a_curve_gone_from_the_run_leaves_no_old_picture(run):
