@@ -35,15 +35,19 @@ def _positive(value, name):
     return value
 
 
-def _record(values, name, kind=float, least=2):
+def record(values, name, kind=float, least=2, error=ModelError):
+    """A one-dimensional record of finite numbers, or the error named."""
     try:
-        array = np.asarray(values, dtype=kind)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name}: not numeric") from None
+        array = np.asarray(values)
+        if kind is float and np.iscomplexobj(array):
+            raise TypeError("complex values where real ones are expected")
+        array = array.astype(kind)
+    except (TypeError, ValueError) as reason:
+        raise error(f"{name}: not numeric ({reason})") from None
     if array.ndim != 1 or array.size < least:
-        raise ModelError(f"{name}: needs at least {least} values")
+        raise error(f"{name}: needs a one-dimensional record of at least {least} values")
     if not np.all(np.isfinite(array)):
-        raise ModelError(f"{name}: holds a value that is not finite")
+        raise error(f"{name}: holds a value that is not finite")
     return array
 
 
@@ -70,8 +74,8 @@ class Spectrum:
 def fit_spectrum(frequency, density):
     """White and flicker parts of a density, each at least zero, fitted with equal weight for every
     point's relative error."""
-    frequency = _record(frequency, "frequency")
-    density = _record(density, "density")
+    frequency = record(frequency, "frequency")
+    density = record(density, "density")
     if frequency.size != density.size:
         raise ModelError("frequency and density differ in length")
     if np.any(frequency <= 0) or np.any(density <= 0):
@@ -109,8 +113,8 @@ def fit_two_pole(frequency, response, beta):
     a0 / a(s) - 1 = a1 s + a2 s^2 is linear in a1 and a2; a0 is the response at the lowest
     frequency, which must lie below the dominant pole.
     """
-    frequency = _record(frequency, "frequency")
-    response = _record(response, "response", complex)
+    frequency = record(frequency, "frequency")
+    response = record(response, "response", complex)
     beta = _positive(beta, "beta")
     if frequency.size != response.size:
         raise ModelError("frequency and response differ in length")
@@ -182,8 +186,8 @@ def balance(level, network_current, well_current):
     Both currents are those that flow out of the node into a source holding it, so the node
     settles where their sum crosses zero; one crossing only.
     """
-    level = _record(level, "level")
-    total = _record(network_current, "network current") + _record(well_current, "well current")
+    level = record(level, "level")
+    total = record(network_current, "network current") + record(well_current, "well current")
     if not (level.size == total.size):
         raise ModelError("levels and currents differ in length")
     if np.any(np.diff(level) <= 0):
@@ -204,8 +208,8 @@ def shot_density(currents):
 
 def harmonic_levels(time, signal, frequency, periods, count=9):
     """Amplitudes of the fundamental and its harmonics over the last whole periods."""
-    time = _record(time, "time")
-    signal = _record(signal, "signal")
+    time = record(time, "time")
+    signal = record(signal, "signal")
     frequency = _positive(frequency, "frequency")
     if time.size != signal.size:
         raise ModelError("time and signal differ in length")
@@ -368,7 +372,7 @@ class Spread:
 
 
 def spread(values, name):
-    values = _record(values, name, least=3)
+    values = record(values, name, least=3)
     return Spread(float(np.mean(values)), float(np.std(values, ddof=1)))
 
 

@@ -13,6 +13,10 @@ from typing import NamedTuple
 import numpy as np
 from scipy import signal
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ember_model import record  # noqa: E402
+
 # the rate must stay at four times f_high or more, and f_high reaches about 450 Hz at fast_hot
 RATE = 2000.0
 MINIMUM_RATE_RATIO = 4.0
@@ -63,6 +67,10 @@ RECORD_SEED = 1
 
 class RecordError(ValueError):
     pass
+
+
+def _record(values, name):
+    return record(values, name, least=1, error=RecordError)
 
 
 class SwingError(RecordError):
@@ -173,23 +181,6 @@ def read_model(path):
 
 # input checks
 
-def _samples(values, name):
-    try:
-        array = np.asarray(values)
-        if np.iscomplexobj(array):
-            raise TypeError("complex values where real ones are expected")
-        array = array.astype(float)
-    except (TypeError, ValueError) as error:
-        raise RecordError(f"{name}: not numeric ({error})") from None
-    if array.ndim != 1:
-        raise RecordError(f"{name}: expected a one-dimensional record")
-    if array.size == 0:
-        raise RecordError(f"{name}: empty record")
-    if not np.all(np.isfinite(array)):
-        raise RecordError(f"{name}: contains NaN or infinite values")
-    return array
-
-
 def _positive(value, name):
     if isinstance(value, bool):
         raise RecordError(f"{name}: not a number ({value!r})")
@@ -247,7 +238,7 @@ def simulate(channel, bridge, rate=RATE, noise_seed=None):
     capacitors, the servo state is zero and OUT sits at VDD/2.
     """
     rate = _rate(channel, rate)
-    bridge = _samples(bridge, "bridge")
+    bridge = _record(bridge, "bridge")
 
     # input capacitors and bias path
     decay = math.exp(-2 * math.pi * channel.f_bias / rate)
@@ -403,7 +394,7 @@ class Peak(NamedTuple):
 
 def output_spectrum(out, rate=RATE, segment=SEGMENT_SECONDS):
     """Welch density of OUT in V^2/Hz, Hann segments of about segment seconds, half overlapped."""
-    out = _samples(out, "OUT")
+    out = _record(out, "OUT")
     rate = _positive(rate, "rate")
     segment = _positive(segment, "segment")
     length = 2 ** int(round(math.log2(max(segment * rate, 2))))
@@ -417,8 +408,8 @@ def output_spectrum(out, rate=RATE, segment=SEGMENT_SECONDS):
 
 def spectral_peaks(spectrum, count=PEAK_COUNT):
     """The largest local peaks of a density, largest first, with the rms and centroid of five bins."""
-    frequency = _samples(spectrum.frequency, "frequency")
-    density = _samples(spectrum.density, "density")
+    frequency = _record(spectrum.frequency, "frequency")
+    density = _record(spectrum.density, "density")
     if frequency.size != density.size:
         raise RecordError(f"frequency and density differ in length: {frequency.size}, {density.size}")
     if frequency.size < 2 * PEAK_LOWEST_BIN:
@@ -571,8 +562,8 @@ def recovery(time, out, vdd, artefacts, window=RECOVERY_WINDOW, average=RECOVERY
     average seconds stays within window of VDD/2, up to the next artefact's start or the end of
     the record. OUT must be evenly sampled.
     """
-    time = _samples(time, "time")
-    out = _samples(out, "OUT")
+    time = _record(time, "time")
+    out = _record(out, "OUT")
     if time.size != out.size:
         raise RecordError(f"time and OUT differ in length: {time.size}, {out.size}")
     vdd = _positive(vdd, "vdd")
@@ -621,7 +612,7 @@ def recovery(time, out, vdd, artefacts, window=RECOVERY_WINDOW, average=RECOVERY
 
 def fraction_in_range(out, vdd, headroom, margin=RANGE_MARGIN):
     """Share of samples with OUT more than margin inside [headroom, vdd - headroom]."""
-    out = _samples(out, "OUT")
+    out = _record(out, "OUT")
     vdd = _positive(vdd, "vdd")
     headroom = _positive(headroom, "headroom")
     margin = _positive(margin, "margin")
