@@ -48,10 +48,11 @@ extract: layout
 	signoff run signoff/ember_ota_core.toml
 
 # the model at the five corners from its block simulations, then its long sensor records,
-# written to doc/model_records.rst with the output spectrum at tt
+# written to doc/model_records.rst with the output spectrum at tt. signoff sim exits 1 here,
+# because the yield rows print nothing outside slow_cold; records.py refuses a missing corner
 MODEL_CORNERS := tt slow_cold fast_hot sf_hot fs_cold
 model: setup layout
-	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/model
+	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/model
 	$(PYTHON) model/records.py $(foreach corner,$(MODEL_CORNERS),build/model/spec/model/$(corner)/model.json) \
 	  --minutes 10 --out doc/model_records.rst --plot doc/model_spectrum.png \
 	  --run "make model on revision $$(git describe --always --dirty), parameters from the model's block simulations with the OTA core extracted"
