@@ -340,7 +340,7 @@ def source_sentence(drawn):
             "block from its schematic, which the Source column calls extracted.")
 
 
-def datasheet(results, corners, pins, curves, drawn, run, out, plots, core_picture):
+def datasheet(results, corners, pins, curves, comparison, drawn, run, out, plots, core_picture):
     lines = ["# ember-bridge", "", description(corners), ""]
 
     lines += ["## Pins", "", "The pins are the ports of ember_frontend.", ""]
@@ -359,6 +359,15 @@ def datasheet(results, corners, pins, curves, drawn, run, out, plots, core_pictu
               "is not met keeps the status that the run gave it, in the run's own words, which say on "
               "the schematic whenever any block of a bench is a schematic.", ""]
     lines += results_table(results, run) + [""]
+
+    lines += ["## Model against transistors", "",
+              "Each cell gives the model's figure and then the transistors' at the corner's own supply "
+              f"and temperature: the ac bench for the gain and corners, the loop bench for the margin "
+              f"and the noise bench, run inside the model bench, for the noise. All come from {run}.", ""]
+    if comparison[0]:
+        lines += markdown_table(["Corner", *(name for name, *_ in COMPARED)], comparison[0]) + [""]
+    if comparison[1]:
+        lines += [f"Left out: {words(comparison[1])}.", ""]
 
     lines += ["## Curves", ""]
     number = 0
@@ -394,6 +403,58 @@ def replace_results(text, table, path):
                              "once each, in that order")
     lines[starts[0] + 1:ends[0]] = ["", *table, ""]
     return "\n".join(lines) + "\n"
+
+
+# model against transistors
+
+COMPARED = (
+    ("Gain at 20 Hz, dB", "gain_db", "ac", "gain_db"),
+    ("Upper corner, Hz", "f_high_hz", "ac", "f_high_hz"),
+    ("Lower corner, Hz", "f_low_hz", "ac", "f_low_hz"),
+    ("Phase margin, deg", "pm_deg", "loop", "pm_deg"),
+    ("Noise, 0.5 to 150 Hz, uV", "irn_model_uv", "model", "irn_transistor_uv"),
+)
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
+def printed_figures(path):
+    """The 'name = value' lines of a post's or command's log."""
+    figures = {}
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+    return figures
+
+
+def model_comparison(run_dir, corners):
+    """Rows of the model's figures beside the transistor benches' at each corner, and the corners
+    left out with the reason."""
+    rows, left_out = [], []
+    for corner in (corner["name"] for corner in corners):
+        model_file = Path(run_dir) / "spec" / "model" / corner / "model.json"
+        sources = {"ac": Path(run_dir) / "spec" / "ac" / corner / "post.log",
+                   "loop": Path(run_dir) / "spec" / "loop" / corner / "post.log"}
+        absent = [path for path in (model_file, *sources.values()) if not path.is_file()]
+        if absent:
+            left_out.append(f"{corner} (no {', '.join(str(path.relative_to(run_dir)) for path in absent)})")
+            continue
+        try:
+            model = json.loads(read_text(model_file))["figures"]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise DatasheetError(f"{model_file}: holds no figures") from None
+        printed = {name: printed_figures(path) for name, path in sources.items()} | {"model": model}
+        cells = [corner]
+        for _, model_name, bench, bench_name in COMPARED:
+            if model_name not in model or bench_name not in printed[bench]:
+                raise DatasheetError(f"the {corner} runs print no model {model_name} or no {bench} {bench_name}")
+            cells.append(f"{model[model_name]:.4g} / {printed[bench][bench_name]:.4g}")
+        rows.append(cells)
+    return rows, left_out
 
 
 # curves
@@ -650,8 +711,9 @@ def build(options):
         readme = replace_results(read_text(options.readme), results_table(results, run), options.readme)
 
     curves = draw_curves(run_dir, corners, results)
-    text = datasheet(results, corners, pins, curves, drawn, run, Path(options.out), Path(options.plots),
-                     options.core_picture)
+    comparison = model_comparison(run_dir, corners)
+    text = datasheet(results, corners, pins, curves, comparison, drawn, run, Path(options.out),
+                     Path(options.plots), options.core_picture)
     return text, curves, readme
 
 

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -154,6 +155,43 @@ def test_a_bench_whose_row_gave_no_value_still_draws_its_curve(run):
     assert (run / "doc" / "datasheet" / "powerup.png").exists()
     assert f"From the powerup bench at tt with offset at -0.01 (extracted), {RUN}." in text
     assert results(text)["power_on_settling"]["Source"] == "no value"
+
+
+def comparison_inputs(run, model_figures):
+    spec = run / "run" / "spec"
+    (spec / "ac" / "tt" / "post.log").write_text("gain_db = 40.5445\nf_low_hz = 0.150028\nf_high_hz = 298.495\n")
+    (spec / "loop" / "tt").mkdir(parents=True)
+    (spec / "loop" / "tt" / "post.log").write_text("pm_deg = 92.4315\nugf_hz = 271.739\n")
+    model = (spec / "model" / "tt" / "model.json")
+    record = json.loads(model.read_text())
+    record["figures"] = model_figures
+    model.write_text(json.dumps(record))
+
+
+MODEL_FIGURES = {"gain_db": 40.5571, "f_high_hz": 297.74, "f_low_hz": 0.17474, "pm_deg": 92.2525,
+                 "irn_model_uv": 15.571, "irn_transistor_uv": 15.4248}
+
+
+def test_model_figures_stand_beside_the_transistors(run):
+    comparison_inputs(run, MODEL_FIGURES)
+    assert generate(run) == 0
+    text = (run / "doc" / "datasheet.md").read_text()
+    assert "| tt | 40.56 / 40.54 | 297.7 / 298.5 | 0.1747 / 0.15 | 92.25 / 92.43 | 15.57 / 15.42 |" in text
+    assert "Left out: slow_cold (no spec/model/slow_cold/model.json, spec/ac/slow_cold/post.log, " in text
+
+
+def test_model_comparison_refuses_a_missing_or_garbled_figure(run, capsys):
+    comparison_inputs(run, {name: value for name, value in MODEL_FIGURES.items() if name != "pm_deg"})
+    assert generate(run) == 1
+    assert "print no model pm_deg" in capsys.readouterr().err
+    loop_log = run / "run" / "spec" / "loop" / "tt" / "post.log"
+    loop_log.write_text("pm_deg = nan-ish\n")
+    model = run / "run" / "spec" / "model" / "tt" / "model.json"
+    record = json.loads(model.read_text())
+    record["figures"] = MODEL_FIGURES
+    model.write_text(json.dumps(record))
+    assert generate(run) == 1
+    assert "cannot parse 'pm_deg = nan-ish'" in capsys.readouterr().err
 
 
 def test_a_curve_gone_from_the_run_leaves_no_old_picture(run):

@@ -111,7 +111,32 @@ it. Rows whose figure comes from the model are tagged model.
 <!-- results: written by scripts/datasheet.py -->
 <!-- end of results -->
 
-RESULTS_NOTES
+The run ends in SIGNOFF OPEN: every row that misses stands in signoff/pending with its figure and
+reason. Read with it:
+
+- The corners sf_hot and fs_cold joined the locked limits, and the front end misses several rows
+  at fs_cold: the servo's correction pair sits in triode at fs, 0.65 V and loads the first
+  stage's outputs, so the gain falls to about 37.4 dB, f_low to 0.017 Hz, THD rises above 1 %
+  at 0 C and to about 10 % at 70 C, and after power-up OUT stays 68 mV from mid-rail at 70 C
+  (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.21 %
+  (doc/notes/thd_low_supply_hot.rst). The servo's margin misses at fast_hot and its crossing
+  is out of reach (doc/notes/servo_margin_drawn_junctions.rst, doc/notes/servo_crossing.rst).
+- The noise bench counts the input wells' diodes once; ngspice already gives them shot noise
+  (doc/notes/noise_diode_shot.rst).
+- The model's noise lies within 5 % of the noise bench's at every corner, its gain within 0.1 dB
+  of the ac bench's, its upper corner and phase margin within a few percent of the transistors'
+  (doc/datasheet.md). Its yield estimate (stretch rows) reads lower than the 40 transistor
+  samples, because its normal draws of the servo's state have longer tails than the samples.
+- The model's long records (doc/model_records.rst, `make model`) show the front end holding OUT
+  at a rail after lasting baseline shifts larger than the servo's range at 0 C, where only the
+  input bias path returns it.
+- The simulations of one CI run were cut to fit two cores: the stack junction's sweep has a deck
+  of its own, and the tone and mismatch records take longer steps with the same figures
+  (doc/notes/bench_cpu_time.rst).
+
+The core's own configuration, signoff/ember_ota_core.toml, passes DRC, LVS and its row core_gain
+on the extracted core at its three corners (`signoff run signoff/ember_ota_core.toml`, in the
+same CI run).
 
 ## Set-up and use
 
