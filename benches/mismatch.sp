@@ -14,10 +14,10 @@ xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
 
 .control
 save v(out) v(vdd) v(brp) v(bpi) v(brn) v(bni)
-* 50 points a period are enough for the gain; the post reads OUT's DC against VDD/2 over the
+* 25 points a period are enough for the gain; the post reads OUT's DC against VDD/2 over the
 * same last four periods. The 8 s record stays: at 70 C a 4 s record ends before the servo has
 * settled the offset that the tone's swing leaves (doc/notes/bench_cpu_time.rst)
-tran 1m 8 0 1m uic
+tran 2m 8 0 2m uic
 let bridge = v(brp) - v(bpi) - v(brn) + v(bni)
 wrdata tone.dat v(out) bridge v(vdd)
 .endc

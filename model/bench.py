@@ -317,10 +317,11 @@ def main():
             figures["f_high_hz"] = model.f_high()
             figures["thd_pct"] = 100 * model.thd(0.3)
         else:
-            print("model bench: the main loop is unstable in the model, so f_high_hz and thd_pct "
-                  "are not given and the inverter is not run", file=sys.stderr)
+            print("model bench: the main loop is unstable in the model, so f_high_hz, thd_pct and "
+                  "the yield are not given and neither the inverter nor the samples are run",
+                  file=sys.stderr)
         spreads = None
-        if corner == YIELD_CORNER:
+        if corner == YIELD_CORNER and stable:
             gain, error, state = mismatch(blocks, model)
             spreads = {"gain_db": vars(gain), "out_error": vars(error), "servo_state": vars(state),
                        "state_limit": extra["state_limit"]}

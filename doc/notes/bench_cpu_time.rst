@@ -18,9 +18,11 @@ Fix
      70 C the two steps read THD of 1.2093 % and 1.2052 % at sf_hot, 0.9773 % and 0.9701 % at
      fast_hot, and 0.4022 % and 0.4031 % at tt, and the same gain to 0.001 dB (tran bench,
      extracted core).
-   - The mismatch bench keeps its 8 s record at a maximum step of 1 ms instead of 0.5 ms. Over
-     the first 24 samples at 70 C and 23 at 0 C every sample's pass figure was the same, the gain
-     within 0.0076 dB and OUT's DC within 3.7 mV (mismatch bench at slow_cold, extracted core).
+   - The mismatch bench keeps its 8 s record at a maximum step of 2 ms instead of 0.5 ms. Over
+     the first 24 samples at 70 C and 24 at 0 C every sample's pass figure was the same as at
+     0.5 ms, the gain within 0.023 dB and OUT's DC within 2.9 mV; a step of 1 ms gave the same
+     pass figures over 24 and 23 samples, within 0.0076 dB and 3.7 mV (mismatch bench at
+     slow_cold, extracted core).
      A 4 s record at 1 ms was tried first and kept the pass count at 0 C (38 of 40), but at 70 C
      it passed 25 of 40 against 37 of 40. A 4 s record at 0.5 ms moved OUT's DC at 70 C by up to
      30 mV in the first four samples, so the short record ends before the servo has settled the

@@ -26,7 +26,7 @@ Fix
    netlist).
    With it a maximum step of 50 ms gives the same power-up waveform as a 1 ms step, and a 600 s
    power-up record takes a few minutes of one core. Records that read a tone keep a maximum step
-   of 0.5 ms (tran) or 1 ms (mismatch), which read the same figures as the 0.2 ms and 0.5 ms
+   of 0.5 ms (tran) or 2 ms (mismatch), which read the same figures as the 0.2 ms and 0.5 ms
    that they used before (doc/notes/bench_cpu_time.rst).
 
 Length of the tone record
