@@ -15,9 +15,15 @@ xfe vdd 0 brp brn out vref pbias inp inn ember_frontend
 .control
 save v(out) v(vdd) v(brp) v(bpi) v(brn) v(bni)
 * 25 points a period are enough for the gain; the post reads OUT's DC against VDD/2 over the
-* same last four periods. The 8 s record stays: at 70 C a 4 s record ends before the servo has
-* settled the offset that the tone's swing leaves (doc/notes/bench_cpu_time.rst)
+* same last four periods. At 0 C the servo has settled the offset that the tone's swing leaves
+* within 4 s and the record ends there; at 70 C it needs 8 s (doc/notes/bench_cpu_time.rst)
+stop when time > 4
 tran 2m 8 0 2m uic
+let device_temp = @rarm1[temp]
+if device_temp > 35
+  delete all
+  resume
+end
 let bridge = v(brp) - v(bpi) - v(brn) + v(bni)
 wrdata tone.dat v(out) bridge v(vdd)
 .endc

@@ -23,7 +23,11 @@ Fix
      0.5 ms, the gain within 0.023 dB and OUT's DC within 2.9 mV; a step of 1 ms gave the same
      pass figures over 24 and 23 samples, within 0.0076 dB and 3.7 mV (mismatch bench at
      slow_cold, extracted core).
-     A 4 s record at 1 ms was tried first and kept the pass count at 0 C (38 of 40), but at 70 C
-     it passed 25 of 40 against 37 of 40. A 4 s record at 0.5 ms moved OUT's DC at 70 C by up to
-     30 mV in the first four samples, so the short record ends before the servo has settled the
-     offset that the tone's swing leaves, and the record stays 8 s.
+   - At 0 C the mismatch record ends at 4 s, and at 70 C it runs on to 8 s: the deck stops the
+     transient at 4 s and resumes it when the devices' temperature is above 35 C. At 0 C the 40
+     samples of this deck passed as those of the 8 s record at 0.5 ms, with the gain within
+     0.0076 dB and OUT's DC within 4.1 mV; at 70 C its first four samples read the 8 s record's
+     figures within 0.58 mV. A 4 s record at 1 ms had kept the pass count at 0 C (38 of 40) but
+     passed 25 of 40 at 70 C against 37 of 40, and a 4 s record at 0.5 ms moved OUT's DC at 70 C
+     by up to 30 mV in its first four samples: at 70 C a short record ends before the servo has
+     settled the offset that the tone's swing leaves.
