@@ -114,20 +114,138 @@ dinn VSS INN ember_nwell area=814.4e-12 pj=192.8e-6
 
 * power-on ties, INN to OUT and INP to VREF. INN's tie is a T: while released its middle TM is
 * held at VREF, so INN and INP each see one off switch to a node at VREF and leak alike.
-* nfet lvt of l = 0.5. While the pulse lasts VREF is still rising, and INN must follow it through
-* two switches in series from OUT with a VGS near 0.33 V at 0.65 V. At w = 0.42 that pair
-* saturated at slow_cold, 0 C, in mismatch samples with a weak switch: OUT went to the rail and
-* was still coming back 8 s later. w = 1.68 gives four times the current for the same VGS
-* (doc/notes/power_on_ties.rst). By hand, each releases about 4 fC of channel charge, some
+* nfet lvt of l = 0.5. While the pulse lasts VREF is still rising, and INN must follow it from
+* OUT with a VGS near 0.33 V at 0.65 V. At w = 0.42 the INN switch saturated at slow_cold, 0 C,
+* in mismatch samples with a weak switch; w = 1.68 gives four times the current for the same
+* VGS (doc/notes/power_on_ties.rst). By hand, each releases about 4 fC of channel charge, some
 * 15 mV at OUT through Cf alone, and the INP switch releases the same, so most of it cancels
 * as common mode
 xtn1 INN POR TM VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
-xtn2 TM POR OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
 xtn3 TM PORB VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xtp1 INP POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
+
+* TM to OUT while the pulse lasts, a tie of about 10 GOhm near balance: an nfet and a pfet whose
+* gates sit one replica VGS from VREF, so that there each passes its replica's 1 pA whatever the
+* corner, VT / 2 pA in all. Its zero with Cf then lies near 60 Hz, under the 170 to 380 Hz
+* crossing of the OTA with Cin and Cf as its feedback, so the power-on loop crosses where Cf alone
+* feeds back, as the main loop does. A switch of a few MOhm here (gate at VDD) left a pole with
+* Cin inside the crossing of a unity follower, and the loop oscillated at 3.8 kHz
+* (doc/notes/power_on_loop.rst). Away from balance the device whose source is on OUT's side
+* turns on exponentially, so INN follows VREF's rise while OUT sits near a rail
+xtn2 TL TGN OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtq2 TL TGP OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* in series, an nfet with its gate one replica VGS above VREF holds the current for OUT above TM
+* to about 0.14 nA. Unlimited, the tie became a switch of a few MOhm whenever OUT swung far from
+* TM, and at fast_hot, 70 C the loop kept up a rail-to-rail oscillation at 4 kHz through the
+* pulse. The current for OUT below TM is not held: a second limiter there, an nfet with its gate
+* one VGS above OUT, took the tie's headroom at 0.65 V and 0 C whenever OUT sat high, and INN
+* fell behind VREF's rise
+xtl1 TM GL1 TL VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 as=2.44 ad=2.44 ps=17.38 pd=17.38
+xtb VDD VSS VREF PBIAS POR PORB TGN TGP GL1 ember_fb_tiebias
 
 * wire loads: the input nets run along sixteen Cin plates, OUT to the feedback stack
 cw1 INP VSS 22f
 cw2 INN VSS 22f
 cw3 OUT VSS 10f
+.ends
+
+.subckt ember_fb_tiebias VDD VSS VREF PBIAS POR PORB TGN TGP GL1
+* gate drives of the power-on tie between TM and OUT: while the pulse lasts, replicas of the tie
+* devices with their sources on VREF each carry about 1 pA from the PBIAS unit, and a replica of
+* the limiting nfet about 0.14 nA; once released every gate is pulled to its off rail and the
+* chain carries nothing
+* the chain runs only while the pulse lasts: PORB gates its first stage, and pulls TA down at the
+* release, where its ten large diodes would otherwise keep the mirrors running for tens of ms
+xen E0 PORB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xta TA PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* PBIAS unit / 7, seven units in series, 1.4 nA, as the servo's sense chain
+xa1 TA PBIAS A1 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.15 ps=2.58 pd=0.29
+xa2 A1 PBIAS A2 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa3 A2 PBIAS A3 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa4 A3 PBIAS A4 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa5 A4 PBIAS A5 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa6 A5 PBIAS A6 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa7 A6 PBIAS E0 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.29 ps=0.29 pd=2.58
+* diode of ten w = 1, l = 20 units in parallel: 0.14 nA a unit
+xad1 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad2 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad3 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad4 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad5 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad6 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad7 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad8 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad9 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xad10 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* a mirror of four units in series: / 40, 35 pA
+xb1 TB TA B1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.15 ps=2.58 pd=0.29
+xb2 B1 TA B2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xb3 B2 TA B3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xb4 B3 TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.15 ad=0.29 ps=0.29 pd=2.58
+* diode of 32 standard-VT units in parallel against one unit for each tie replica: / 32, about
+* 1 pA. Units of w = 0.42, l = 1 keep TB's gate area small, so TB settles in about 2 ms at
+* slow_cold, 0 C, where units of w = 1, l = 4 took 10 ms on 35 pA
+xbd1 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd2 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd3 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd4 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd5 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd6 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd7 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd8 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd9 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd10 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd11 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd12 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd13 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd14 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd15 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd16 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd17 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd18 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd19 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd20 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd21 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd22 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd23 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd24 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd25 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd26 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd27 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd28 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd29 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd30 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd31 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbd32 TB TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcn TGN TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcp RC TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* the pfet replica's 1 pA is pulled out through a unit diode and its mirror
+xcd RC RC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcm TGP RC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* replicas of the tie devices, sources on VREF, gates on their drains. Once released the chain
+* is off and TGN and TGP sit at the off rails, where neither replica conducts
+xrn TGN TGN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrp TGP TGP VREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* the limiter's 0.14 nA: one TA unit into a pfet diode and its mirror; the replica puts its
+* current into VREF, and a second TA unit takes the same out of VREF
+xld PD TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlb VREF TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpd PD PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp1 GL1 PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* limiter replica, W/L = 17 so that at slow_cold, 0 C its VGS at 0.14 nA leaves the pfet source
+* above it about 0.1 V at 0.65 V
+xrl1 GL1 GL1 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 as=2.44 ad=2.44 ps=17.38 pd=17.38
+* start-up: each tie gate settles fast only from the side where its replica conducts, TGN from
+* above and TGP from below, and the 1 pA sources take tens of ms to move them the other way
+* (20 to 30 ms at slow_cold, 0 C). The supply ramp couples TGN and the sink's gate RC up and
+* TGP down through these plates
+xkn TGN VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xkc RC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xkp TGP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* off states once released: standard-VT nfets and an hvt pfet of l = 4, because while the pulse
+* lasts their leakage is taken from the replicas' currents and, through the replicas, from VREF.
+* The lvt devices of l = 0.5 first drawn here leaked 4 nA at fast_hot and lifted VREF to 0.69 V
+xon TGN PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xop TGP POR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xol1 GL1 PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends

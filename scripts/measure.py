@@ -345,6 +345,43 @@ def power_on_settling(time, out, supply, nodes, ramp, stop, window, margin):
                     final_offset=float(deviation[-1]))
 
 
+def pulse_release(time, pulse, supply, ramp, max_step):
+    """Time at which the power-on pulse falls through VDD/2 after the supply ramp, and a check
+    that the record resolves the pulse: every step from the ramp's end to that release must be
+    at most max_step, so that a loop ringing while the pulse lasts is not stepped over.
+    """
+    time = _samples(time, "time")
+    pulse = _samples(pulse, "pulse")
+    supply = _samples(supply, "VDD")
+    _same_length(time, pulse, supply)
+    _strictly_increasing(time, "time")
+    max_step = _positive(max_step, "max step")
+    ramp = float(ramp)
+    _inside_record(time, ramp, "ramp end")
+
+    after = np.flatnonzero(time >= ramp)
+    high = pulse[after] > supply[after] / 2
+    if not high[0]:
+        raise MeasurementError(f"the pulse is already low at the ramp's end, {ramp:.6g} s")
+    falls = np.flatnonzero(~high)
+    if falls.size == 0:
+        raise MeasurementError("the pulse never falls through VDD/2")
+    last_high, first_low = after[falls[0] - 1], after[falls[0]]
+    above = lambda index: pulse[index] - supply[index] / 2
+    fraction = above(last_high) / (above(last_high) - above(first_low))
+    release = float(time[last_high] + fraction * (time[first_low] - time[last_high]))
+
+    # the steps that span the ramp's end and the release count as well
+    first = max(int(np.searchsorted(time, ramp, side="right")) - 1, 0)
+    steps = np.diff(time[first:first_low + 1])
+    widest = int(np.argmax(steps))
+    if steps[widest] > max_step * (1 + 1e-6):
+        raise MeasurementError(
+            f"a step of {steps[widest]:.4g} s at {time[first + widest]:.6g} s, before the pulse's "
+            f"release at {release:.6g} s, is longer than {max_step:.4g} s")
+    return release
+
+
 def _time_average(time, values, start, stop):
     # weighted by time, because ngspice's steps are uneven
     positions = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
@@ -613,7 +650,18 @@ def _run_settle(options):
     result = power_on_settling(time, vectors["out"], vectors["vdd"],
                                [vectors[name] for name in names[2:]],
                                options.ramp, options.stop, options.window, options.margin)
-    return [("settle_s", result.settle_time), ("out_end_mv", 1e3 * result.final_offset)]
+    figures = [("settle_s", result.settle_time), ("out_end_mv", 1e3 * result.final_offset)]
+    if options.pulse is not None:
+        if options.max_step is None:
+            raise MeasurementError("--pulse needs --max-step")
+        if not 3 <= options.pulse <= count:
+            raise MeasurementError(f"--pulse {options.pulse}: the file holds vectors 1 to {count}")
+        release = pulse_release(time, vectors[names[options.pulse - 1]], vectors["vdd"],
+                                options.ramp, options.max_step)
+        figures.append(("release_ms", 1e3 * release))
+    elif options.max_step is not None:
+        raise MeasurementError("--max-step needs --pulse")
+    return figures
 
 
 def _run_recover(options):
@@ -743,6 +791,11 @@ def _parser():
                          help="intended end of the record in s")
     command.add_argument("--window", type=float, default=0.06, metavar="V")
     command.add_argument("--margin", type=float, default=0.1, metavar="V")
+    command.add_argument("--pulse", type=int, metavar="N",
+                         help="vector N (3 or more) is the power-on pulse: also prints release_ms, "
+                              "when it falls through VDD/2, and fails unless every step from the "
+                              "ramp's end to that release is at most --max-step")
+    command.add_argument("--max-step", type=float, metavar="S")
     command.set_defaults(command=_run_settle)
 
     command = commands.add_parser(

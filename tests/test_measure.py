@@ -522,6 +522,87 @@ def test_settling_checks_out_against_the_rails():
         settle(time, out, supply)
 
 
+# the power-on pulse's release and the record's steps through it
+
+RELEASE = 12.3e-3
+PULSE_STEP = 4e-6
+
+
+def pulse_record(gaps=(), release=RELEASE, slope=50.0):
+    """VDD ramps over 1 ms to 0.8 V, then droops; the pulse is at VDD until shortly before the
+    release and falls linearly through VDD/2 at `release`, so that interpolation finds it exactly.
+    Samples are 4 us apart after the ramp, with the samples inside each (start, stop) of gaps
+    left out."""
+    tail = np.arange(RAMP, STOP, PULSE_STEP)
+    time = np.concatenate((np.linspace(0, RAMP, 51)[:-1], tail, [STOP]))
+    for start, stop in gaps:
+        time = time[(time <= start) | (time >= stop)]
+    after = np.clip((time - RAMP) / 1e-3, 0, None)
+    supply = 0.8 * np.minimum(time / RAMP, 1) - 0.05 * after * np.exp(1 - after)
+    pulse = np.clip(supply / 2 - slope * (time - release), 0, supply)
+    return time, pulse, supply
+
+
+def test_pulse_release_is_where_the_pulse_crosses_half_the_supply():
+    time, pulse, supply = pulse_record()
+    assert measure.pulse_release(time, pulse, supply, RAMP, 5e-6) == pytest.approx(RELEASE, abs=1e-12)
+
+
+# a gap leaves out the one sample near 8.004 ms (an 8 us step), the samples of 14.002 to
+# 14.018 ms (after the release), or the first two samples after the ramp's end
+@pytest.mark.parametrize("gap, max_step, passes", [((8.001e-3, 8.0062e-3), 5e-6, False),
+                                                   ((8.001e-3, 8.0062e-3), 10e-6, True),
+                                                   ((14.001e-3, 14.019e-3), 5e-6, True),
+                                                   ((0.9999e-3, 1.0061e-3), 5e-6, False)])
+def test_pulse_release_refuses_a_long_step_before_the_release(gap, max_step, passes):
+    time, pulse, supply = pulse_record([gap])
+    assert np.diff(time).max() > 7e-6
+    if passes:
+        assert measure.pulse_release(time, pulse, supply, RAMP, max_step) == pytest.approx(RELEASE)
+    else:
+        with pytest.raises(MeasurementError, match="is longer than 5e-06 s"):
+            measure.pulse_release(time, pulse, supply, RAMP, max_step)
+
+
+@pytest.mark.parametrize("gaps", [[(3e-3, 3.01e-3), (7e-3, 7.03e-3)], [(3e-3, 3.03e-3), (7e-3, 7.01e-3)]])
+def test_pulse_release_names_the_longest_step(gaps):
+    time, pulse, supply = pulse_record(gaps)
+    widest = max(gaps, key=lambda gap: gap[1] - gap[0])
+    before = time[time <= widest[0]][-1]
+    with pytest.raises(MeasurementError, match=f"at {before:.6g} s"):
+        measure.pulse_release(time, pulse, supply, RAMP, 5e-6)
+
+
+def test_pulse_release_refuses_a_pulse_that_never_falls_or_is_low_at_the_ramp():
+    time, pulse, supply = pulse_record(release=2 * STOP)
+    with pytest.raises(MeasurementError, match="never falls"):
+        measure.pulse_release(time, pulse, supply, RAMP, 5e-6)
+    time, pulse, supply = pulse_record(release=0.5e-3)
+    with pytest.raises(MeasurementError, match="already low"):
+        measure.pulse_release(time, pulse, supply, RAMP, 5e-6)
+
+
+def test_pulse_release_refuses_records_of_unequal_length():
+    time, pulse, supply = pulse_record()
+    with pytest.raises(MeasurementError):
+        measure.pulse_release(time, pulse[:-1], supply, RAMP, 5e-6)
+
+
+def test_command_settle_with_the_pulse(tmp_path):
+    time, pulse, supply = pulse_record()
+    out = supply / 2 + 0.01
+    path = write_columns(tmp_path / "settle.txt", time, out, time, supply, time, pulse)
+    result = run_command("settle", path, "--ramp", RAMP, "--stop", STOP, "--pulse", 3, "--max-step", 5e-6)
+    assert result.returncode == 0, result.stderr
+    assert names(result.stdout) == ["settle_s", "out_end_mv", "release_ms"]
+    assert figures(result.stdout)["release_ms"] == pytest.approx(1e3 * RELEASE, rel=1e-9)
+    for extra in (["--pulse", 3], ["--max-step", 5e-6], ["--pulse", 2, "--max-step", 5e-6],
+                  ["--pulse", 4, "--max-step", 5e-6], ["--pulse", 3, "--max-step", 3e-6]):
+        result = run_command("settle", path, "--ramp", RAMP, "--stop", STOP, *extra)
+        assert result.returncode == 1, extra
+        assert result.stdout == ""
+
+
 # recovery after a bridge step
 
 STEP_START = 1.5
