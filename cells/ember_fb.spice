@@ -141,6 +141,9 @@ xtq2 TL TGP OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.
 * one VGS above OUT, took the tie's headroom at 0.65 V and 0 C whenever OUT sat high, and INN
 * fell behind VREF's rise
 xtl1 TM GL1 TL VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.5 as=2.44 ad=2.44 ps=17.38 pd=17.38
+* once released TL sits between off devices only; held at VREF it gives the DC solution a path and
+* leaves the limiter no voltage across it from TM
+xtl3 TL PORB VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xtb VDD VSS VREF PBIAS POR PORB TGN TGP GL1 ember_fb_tiebias
 
 * wire loads: the input nets run along sixteen Cin plates, OUT to the feedback stack
@@ -244,8 +247,16 @@ xkc RC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xkp TGP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * off states once released: standard-VT nfets and an hvt pfet of l = 4, because while the pulse
 * lasts their leakage is taken from the replicas' currents and, through the replicas, from VREF.
-* The lvt devices of l = 0.5 first drawn here leaked 4 nA at fast_hot and lifted VREF to 0.69 V
+* lvt devices of l = 0.5 first drawn here leaked 4 nA at fast_hot and lifted VREF to 0.69 V, and
+* lvt devices of l = 4 and 8 still pulled TGN 0.3 V down and TGP 0.36 V up there
 xon TGN PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xop TGP POR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xol1 GL1 PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* and the chain's own nodes, which once released carry no current: held at the rails they give the
+* DC solution a path at slow_cold and 0.55 V, where it fell to ngspice's transient operating point
+* with them left on their diodes and E0 between off devices
+xoe E0 PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xob TB POR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xod PD POR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xor RC PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasurementError, _paired_vector_count, read_wrdata
+from measure import MeasurementError, _paired_vector_count, read_wrdata, tone
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -340,8 +340,9 @@ def source_sentence(drawn):
             "block from its schematic, which the Source column calls extracted.")
 
 
-def datasheet(results, corners, pins, curves, comparison, drawn, run, out, plots, core_picture):
-    lines = ["# ember-bridge", "", description(corners), ""]
+def datasheet(results, corners, pins, curves, comparison, drawn, run, out, plots, core_picture, thd=()):
+    lines = ["# ember-bridge", "", "Written by scripts/datasheet.py (`make datasheet`) from the sign-off run that "
+             "its Results section names.", "", description(corners), ""]
 
     lines += ["## Pins", "", "The pins are the ports of ember_frontend.", ""]
     lines += markdown_table(PINS_HEADER, pins) + [""]
@@ -359,6 +360,7 @@ def datasheet(results, corners, pins, curves, comparison, drawn, run, out, plots
               "is not met keeps the status that the run gave it, in the run's own words, which say on "
               "the schematic whenever any block of a bench is a schematic.", ""]
     lines += results_table(results, run) + [""]
+    lines += [*thd, ""] if thd else []
 
     lines += ["## Model against transistors", "",
               "Each cell gives the model's figure and then the transistors' at the corner's own supply "
@@ -455,6 +457,92 @@ def model_comparison(run_dir, corners):
             cells.append(f"{model[model_name]:.4g} / {printed[bench][bench_name]:.4g}")
         rows.append(cells)
     return rows, left_out
+
+
+# conditions of the THD row
+
+THD_ROW = "thd"
+TONE_HZ = 20
+TONE_START_S = 0.2
+TONE_PERIODS = 4
+WINDOW_STEP_S = 0.25
+FULL_SWING_MV = 300
+THD_BENCH = ("THD is read over the last four periods of a 10 s record of a steady 20 Hz tone that "
+             "starts at 0.2 s, a fixed 3 mV peak to peak at the bridge, once the servo has settled the "
+             "DC shift that the tone's swing brings at its sense pair.")
+
+
+def thd_settling(time, out, reference, limit, frequency=TONE_HZ, periods=TONE_PERIODS,
+                 start=TONE_START_S, step=WINDOW_STEP_S):
+    """THD over windows of whole periods that end every step seconds, from the first whole window
+    after the tone's start to the record's end: (the end of the first window from which every window
+    reads at most limit %, or None when the last one reads more, and the largest THD read)."""
+    time = np.asarray(time, dtype=float)
+    duration = periods / frequency
+    first = start + duration
+    if time.size == 0 or time[-1] < first:
+        raise DatasheetError(f"the tone record ends before its first {periods} periods")
+    ends = time[-1] - step * np.arange(int((time[-1] - first) / step) + 1)[::-1]
+    readings = []
+    for end in ends:
+        inside = (time >= end - duration - 0.01 * duration) & (time <= end)
+        try:
+            readings.append(tone(time[inside], np.asarray(out)[inside], np.asarray(reference)[inside],
+                                 frequency, periods).thd_pct)
+        except MeasurementError as error:
+            raise DatasheetError(f"tone window ending at {end:.4g} s: {error}") from None
+    above = [index for index, reading in enumerate(readings) if reading > limit]
+    if above and above[-1] == len(readings) - 1:
+        return None, max(readings)
+    settled = ends[above[-1] + 1] if above else ends[0]
+    return float(settled), max(readings)
+
+
+def thd_conditions(run_dir, results):
+    """Sentences on how the THD row is read, with OUT's swing and the early THD at each of its points."""
+    rows = [result for result in results if result.spec["name"] == THD_ROW]
+    if not rows:
+        return []
+    result = rows[0]
+    limit = result.spec.get("max")
+    if limit is None:
+        raise DatasheetError(f"row {THD_ROW} has no max")
+    points = []
+    for _, where in result.values:
+        folder = Path(run_dir) / "spec" / bench_of(result.spec) / point_folder(where)
+        figures = printed_figures(folder / "post.log")
+        if "out_pp_mv" not in figures:
+            raise DatasheetError(f"{folder / 'post.log'}: prints no out_pp_mv")
+        try:
+            time, vectors = read_wrdata(folder / "tone.dat", ["out", "reference"])
+        except MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        settled, largest = thd_settling(time, vectors["out"], vectors["reference"], limit)
+        points.append((where, figures["out_pp_mv"], settled, largest))
+    if not points:
+        return [THD_BENCH]
+
+    swings = "; ".join(f"{where}, {swing:.0f} mV" for where, swing, _, _ in points)
+    short = [where for where, swing, _, _ in points if swing < FULL_SWING_MV]
+    lines = [THD_BENCH + f" In that record OUT swings, peak to peak: {swings}."]
+    if short:
+        lines[0] += (f" That is short of {FULL_SWING_MV} mV at {words(short)}, where the fixed tone "
+                     "meets less than 40 dB of gain.")
+    late = sorted(((settled, where) for where, _, settled, largest in points
+                   if settled is not None and largest > limit), reverse=True)
+    never = [where for where, _, settled, _ in points if settled is None]
+    window = (f"Read over {TONE_PERIODS} periods that end every {WINDOW_STEP_S:g} s to the record's "
+              "end, THD")
+    if late:
+        lines.append(f"{window} stays above {limit:g} % for a while after the tone begins: it is at or "
+                     f"under {limit:g} % only from "
+                     + words(f"{settled:.2f} s at {where}" for settled, where in late) + " on.")
+    else:
+        lines.append(f"{window} is at or under {limit:g} % from the first window at every point"
+                     + (" that meets the row." if never else "."))
+    if never:
+        lines.append(f"It is above {limit:g} % in the last window at {words(never)}.")
+    return [" ".join(lines)]
 
 
 # curves
@@ -706,14 +794,16 @@ def build(options):
     pins = read_pins(options.pins)
     run = f"signoff run {options.config}, revision {revision}"
 
+    thd = thd_conditions(run_dir, results)
     readme = None
     if options.readme:
-        readme = replace_results(read_text(options.readme), results_table(results, run), options.readme)
+        block = results_table(results, run) + (["", *thd] if thd else [])
+        readme = replace_results(read_text(options.readme), block, options.readme)
 
     curves = draw_curves(run_dir, corners, results)
     comparison = model_comparison(run_dir, corners)
     text = datasheet(results, corners, pins, curves, comparison, drawn, run, Path(options.out),
-                     Path(options.plots), options.core_picture)
+                     Path(options.plots), options.core_picture, thd)
     return text, curves, readme
 
 

@@ -334,3 +334,86 @@ def test_command_line(run):
     failed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert failed.returncode == 1
     assert failed.stderr.strip().endswith("revision: no such file")
+
+
+# conditions of the THD row
+
+OMEGA = 2 * np.pi * datasheet.TONE_HZ
+
+
+def distorted_tone(switch, high=0.03, low=0.005, amplitude=0.15, stop=10.0, step=0.5e-3):
+    """A 20 Hz tone from 0.2 s with a second harmonic of `high` of the fundamental until `switch`
+    seconds and `low` after it, beside its bridge reference."""
+    time = np.arange(0, stop + step / 2, step)
+    on = time >= datasheet.TONE_START_S
+    harmonic = np.where(time < switch, high, low)
+    out = on * amplitude * (np.sin(OMEGA * time) + harmonic * np.sin(2 * OMEGA * time))
+    reference = on * 1.5e-3 * np.sin(OMEGA * time)
+    return time, out, reference
+
+
+@pytest.mark.parametrize("switch, settled", [(3.0, 3.25), (5.0, 5.25), (0.0, 0.5)])
+def test_thd_settling_is_the_first_window_from_which_every_window_holds(switch, settled):
+    time, out, reference = distorted_tone(switch)
+    found, largest = datasheet.thd_settling(time, out, reference, 1.0)
+    assert found == pytest.approx(settled, abs=1e-9)
+    assert largest == pytest.approx(3.0 if switch else 0.5, rel=2e-3)
+
+
+def test_thd_settling_that_never_holds_and_a_record_too_short():
+    time, out, reference = distorted_tone(20.0)
+    assert datasheet.thd_settling(time, out, reference, 1.0)[0] is None
+    assert datasheet.thd_settling(time, out, reference, 4.0)[0] == pytest.approx(0.5)
+    with pytest.raises(datasheet.DatasheetError, match="ends before"):
+        datasheet.thd_settling(time[time < 0.3], out[time < 0.3], reference[time < 0.3], 1.0)
+
+
+def tran_point(run_dir, where, swing_mv, switch):
+    folder = run_dir / "spec" / "tran" / datasheet.point_folder(where)
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"gain_db = 40.0\nthd_pct = 0.5\nout_pp_mv = {swing_mv}\n")
+    time, out, reference = distorted_tone(switch)
+    np.savetxt(folder / "tone.dat", np.column_stack((time, out, time, reference)))
+    return folder
+
+
+def thd_result(points):
+    spec = {"name": "thd", "figure": "tran.thd_pct", "max": 1}
+    return datasheet.Result(spec, {}, [(0.5, where) for where in points], "extracted")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thd_conditions_name_the_swing_and_the_latest_settling(tmp_path, order):
+    points = [("fast_hot temp=70 vdd=0.65", 301.5, 5.0), ("slow_cold temp=0 vdd=0.65", 287.0, 3.0),
+              ("tt temp=0 vdd=0.65", 305.0, 0.0)][::order]
+    for where, swing, switch in points:
+        tran_point(tmp_path, where, swing, switch)
+    text = datasheet.thd_conditions(tmp_path, [thd_result([where for where, _, _ in points])])[0]
+    assert text.startswith(datasheet.THD_BENCH)
+    assert "fast_hot temp=70 vdd=0.65, 302 mV" in text and "slow_cold temp=0 vdd=0.65, 287 mV" in text
+    assert "short of 300 mV at slow_cold temp=0 vdd=0.65," in text
+    assert ("only from 5.25 s at fast_hot temp=70 vdd=0.65 and 3.25 s at slow_cold temp=0 vdd=0.65 on"
+            in text)
+
+
+def test_thd_conditions_say_where_the_last_window_misses(tmp_path):
+    tran_point(tmp_path, "sf_hot temp=70 vdd=0.65", 300.0, 20.0)
+    text = datasheet.thd_conditions(tmp_path, [thd_result(["sf_hot temp=70 vdd=0.65"])])[0]
+    assert "is above 1 % in the last window at sf_hot temp=70 vdd=0.65." in text
+
+
+def test_thd_conditions_refuse_a_missing_record_or_swing(tmp_path):
+    folder = tran_point(tmp_path, "tt temp=0 vdd=0.65", 300.0, 0.0)
+    (folder / "tone.dat").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="tone.dat"):
+        datasheet.thd_conditions(tmp_path, [thd_result(["tt temp=0 vdd=0.65"])])
+    (folder / "tone.dat").write_text("garbled\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.thd_conditions(tmp_path, [thd_result(["tt temp=0 vdd=0.65"])])
+    (folder / "post.log").write_text("gain_db = 40.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="out_pp_mv"):
+        datasheet.thd_conditions(tmp_path, [thd_result(["tt temp=0 vdd=0.65"])])
+
+
+def test_thd_conditions_are_empty_without_a_thd_row(tmp_path):
+    assert datasheet.thd_conditions(tmp_path, []) == []
