@@ -157,18 +157,19 @@ cw3 OUT VSS 10f
 * devices with their sources on VREF each carry about 1 pA from the PBIAS unit, and a replica of
 * the limiting nfet about 0.14 nA; once released every gate is pulled to its off rail and the
 * chain carries nothing
-* the chain runs only while the pulse lasts: PORB gates its first stage, and pulls TA down at the
-* release, where its ten large diodes would otherwise keep the mirrors running for tens of ms
-xen E0 PORB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the chain runs whether or not the pulse lasts, so that none of its nodes sits between off
+* devices once released, where the DC solution fell to ngspice's transient operating point; PORB
+* pulls TA down at the release, which turns off every mirror below it and takes the chain's
+* 1.4 nA to VSS
 xta TA PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * PBIAS unit / 7, seven units in series, 1.4 nA, as the servo's sense chain
-xa1 TA PBIAS A1 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.15 ps=2.58 pd=0.29
-xa2 A1 PBIAS A2 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
-xa3 A2 PBIAS A3 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
-xa4 A3 PBIAS A4 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
-xa5 A4 PBIAS A5 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
-xa6 A5 PBIAS A6 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
-xa7 A6 PBIAS E0 E0 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.29 ps=0.29 pd=2.58
+xa1 TA PBIAS A1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.15 ps=2.58 pd=0.29
+xa2 A1 PBIAS A2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa3 A2 PBIAS A3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa4 A3 PBIAS A4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa5 A4 PBIAS A5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa6 A5 PBIAS A6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.15 ps=0.29 pd=0.29
+xa7 A6 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.15 ad=0.29 ps=0.29 pd=2.58
 * diode of ten w = 1, l = 20 units in parallel: 0.14 nA a unit
 xad1 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xad2 TA TA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -254,8 +255,7 @@ xop TGP POR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.
 xol1 GL1 PORB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * and the chain's own nodes, which once released carry no current: held at the rails they give the
 * DC solution a path at slow_cold and 0.55 V, where it fell to ngspice's transient operating point
-* with them left on their diodes and E0 between off devices
-xoe E0 PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* with them left on their diodes
 xob TB POR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xod PD POR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xor RC PORB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
