@@ -31,3 +31,18 @@ Fix
      passed 25 of 40 at 70 C against 37 of 40, and a 4 s record at 0.5 ms moved OUT's DC at 70 C
      by up to 30 mV in its first four samples: at 70 C a short record ends before the servo has
      settled the offset that the tone's swing leaves.
+
+Power-up records resolved through the pulse
+   The powerup bench now keeps every step from the ramp's end to the power-on pulse's release at
+   5 us or less (doc/notes/power_on_loop.rst), by the truncation-error control on a dummy 20 kHz
+   sine for the first 50 ms, at about half the time points of a breakpoint every 5 us: a
+   breakpoint every 5 us took 463 CPU-seconds for one record at tt, 27 C, -10 mV and the dummy
+   sine 303 (powerup bench, each run beside one other, on the first version of this tie, without
+   its limiter). On that version a maximum step of 200 ms instead of 50 ms after the pulse moved
+   settle_s at slow_cold by up to 9 % (0.868 s against 0.796 s at 70 C), so the 50 ms step stays.
+
+   In the sign-off run of revision 3057ec4, with eight runs at once, the run folders' times add up
+   to 18,716 s: powerup 8,280 s (22 runs), mismatch 4,067 s (80), tran 2,534 s (15), model 1,411 s
+   (6), recover 627 s (10), and every other bench under 400 s. That is over the 3 CPU-hours that
+   one CI run on two cores allows, and this change does not bring it back under; signoff/pending
+   lists it.

@@ -30,7 +30,7 @@ capacitor, from 0.65 V to 1.0 V and 0 C to 70 C.
 | ember_ota_core | cells/ember_ota_core.spice | bulk-driven pair and tail, self-cascode loads, class-AB output with its floating gate, Cc |
 | ember_ota_vgloop | cells/ember_ota_vgloop.spice | replica gate loop that sets the pair's gate VG |
 | ember_ota_servo | cells/ember_ota_servo.spice | output DC servo: a bias-timed integrator on OUT against VREF, steering a correction current between the first stage's nodes D1 and D2 |
-| ember_fb | cells/ember_fb.spice | Cin about 29 pF, Cf about 270 fF, pseudo-resistor stacks, input bias from VREF set by a replica of the input wells' leakage, power-on ties, input-well diodes |
+| ember_fb | cells/ember_fb.spice | Cin about 29 pF, Cf about 270 fF, pseudo-resistor stacks, input bias from VREF set by a replica of the input wells' leakage, power-on ties with the replica bias of the tie from OUT (ember_fb_tiebias), input-well diodes |
 | ember_ota | cells/ember_ota.spice | joins the core, the gate loop and the servo |
 | ember_frontend | cells/ember_frontend.spice | top level |
 
@@ -59,7 +59,13 @@ integrator: a gate-driven sense doublet on OUT and VREF whose tails are the PBIA
 about 1.3 pA (tt), into a 40 pF MIM state node, and a bulk-driven correction pair, its wells on the
 state and VREF, that steers about 1.4 nA between D1 and D2. The power-on pulse ties INN to OUT and
 INP to VREF, holds the state at VREF and ties the class-AB gate to PBIAS for 22 to 40 ms after the
-supply ramp, so OUT starts at VREF plus the OTA's offset. Each input has a bias path to VREF of
+supply ramp. The tie from OUT is an nfet and a pfet whose gates sit one replica VGS from VREF,
+about 10 GOhm near balance: with Cin and Cf it leaves a loop that crosses where Cf alone feeds
+back, as the main loop does. Away from balance it turns on exponentially, so INN follows VREF's
+rise, and an nfet in series holds its current for OUT above TM to about 0.14 nA, so that a large
+swing cannot turn it into a switch of a few MOhm (doc/notes/power_on_loop.rst). OUT leaves the
+pulse at VREF plus the OTA's offset, plus up to some tens of mV at the cold corners, where INN
+still follows VREF's last creep through the tie, and the servo takes that up. Each input has a bias path to VREF of
 1.3 times its well's leakage, with a floor from PBIAS that keeps it under 1e13 Ohm near 0 C. Every
 well sits on a driven node; the half of the INN stack at OUT has its well on OUT.
 
@@ -109,17 +115,60 @@ datasheet, doc/datasheet.md, gives the pins, the operating conditions and the ma
 it. Rows whose figure comes from the model are tagged model.
 
 <!-- results: written by scripts/datasheet.py -->
+
+| Row | Limit | Worst | Where | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| 20 Hz tone gain, bridge to ADC load, transient, typical (function_tt) | at least 39, at most 41 dB | 40.533 dB | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| 20 Hz tone gain, bridge to ADC load, transient (function) | at least 39, at most 41 dB | 37.583 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Midband gain at 20 Hz (gain) | at least 39, at most 41 dB | 37.383 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Lower -3 dB corner (f_low) | at most 0.3 Hz | 0.19934 Hz | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Upper -3 dB corner (f_high) | at least 150 Hz | 228.08 Hz | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Input pair common source above the input common mode, at either end of the supply range (source_bulk) | at most 100 mV |  |  | no value | not measured | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Input-referred noise, 0.5 to 150 Hz (noise) | at most 50 uV | 19.451 uV | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| THD at 300 mV peak-to-peak out, 20 Hz, 0.65 V (thd) | at most 1 % | 12.725 % | fs_cold temp=70 vdd=0.65 | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Loop phase margin with the 2 pF ADC load (phase_margin) | at least 55 deg | 92.027 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Bias current at 90% after a 1 ms supply ramp (startup) | at most 20 ms | 1.0073 ms | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Samples with gain within 1 dB and output DC within 60 mV of mid-rail (yield) | at least 0.9 | 0.925 | slow_cold temp=0, mean of 40 samples | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Supply current, bridge excluded (supply_current) | at most 200 nA | 120.43 nA | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Model integrated noise against the transistors (model_noise) | at most 15 % | 5.03 % | fs_cold | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Midband gain at 0.55 V, slow corner, 0 C (low_supply) | at least 39, at most 41 dB | 36.676 dB | slow_cold vdd=0.55 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Phase margin of the replica gate loop, broken at VG (replica_phase_margin) | at least 55 deg | 64.86 deg | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Phase margin of the output DC servo loop, broken at its sense input (servo_phase_margin) | at least 45 deg | 41.413 deg | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Unity-gain frequency of the output DC servo loop (servo_crossing) | at least 0.09, at most 0.15 Hz | 0.30968 Hz | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Lower -3 dB corner no lower than 0.05 Hz, so that recovery from overload holds at 0 C (f_low_min) | at least 0.05 Hz | 0.017028 Hz | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| OUT's DC against VDD/2 with the servo settled (output_dc) | at least -60, at most 60 mV | 6.6985 mV | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Current from the INN stack into VREF with OUT at either rail (stack_junction) | at most 10 pA | 0.12746 pA | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Phase margin of the OTA's own loop while the power-on pulse holds the ties, with the 2 pF ADC load (power_on_phase_margin) | at least 55 deg | 66.383 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Phase margin of the power-on loop on each of ten mismatch samples (power_on_phase_margin_mismatch) | at least 55 deg | 62.668 deg | fast_hot sample 5 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Time after a 1 ms supply ramp from which OUT stays within 60 mV of VDD/2 to 600 s (power_on_settling) | at most 3 s |  |  | no value | not measured | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| power_on_settling at the typical corner's own 27 C (power_on_settling_tt) | at most 3 s | 0.021145 s | tt offset=-0.01 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Time after a differential bridge step held for 0.3 s until OUT is back within 60 mV (recover) | at most 3 s | 3.5238 s | sf_hot step=0.02 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Midband gain at 20 Hz from the model's block simulations (model_gain) | at least 39, at most 41 dB | 37.283 dB | fs_cold | model | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Main loop phase margin from the model's two-pole fit of the core's open-loop gain (model_phase_margin) | at least 55 deg | 92.229 deg | fast_hot | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 0 C (model_yield) | at least 0.9 | 0.863 | slow_cold | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 70 C (model_yield_hot) | at least 0.9 | 0.894 | slow_cold temp=70 | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+
+THD is read over the last four periods of a 10 s record of a steady 20 Hz tone that starts at 0.2 s, a fixed 3 mV peak to peak at the bridge, once the servo has settled the DC shift that the tone's swing brings at its sense pair. In that record OUT swings, peak to peak: tt temp=0 vdd=0.65, 295 mV; tt temp=70 vdd=0.65, 305 mV; slow_cold temp=0 vdd=0.65, 281 mV; slow_cold temp=70 vdd=0.65, 303 mV; fast_hot temp=0 vdd=0.65, 304 mV; fast_hot temp=70 vdd=0.65, 299 mV; sf_hot temp=0 vdd=0.65, 308 mV; sf_hot temp=70 vdd=0.65, 297 mV; fs_cold temp=0 vdd=0.65, 227 mV; fs_cold temp=70 vdd=0.65, 185 mV. That is short of 300 mV at tt temp=0 vdd=0.65, slow_cold temp=0 vdd=0.65, fast_hot temp=70 vdd=0.65, sf_hot temp=70 vdd=0.65, fs_cold temp=0 vdd=0.65 and fs_cold temp=70 vdd=0.65, where the fixed tone meets less than 40 dB of gain. Read over 4 periods that end every 0.25 s to the record's end, THD stays above 1 % for a while after the tone begins: it is at or under 1 % only from 2.00 s at slow_cold temp=70 vdd=0.65, 1.25 s at sf_hot temp=0 vdd=0.65, 1.00 s at tt temp=70 vdd=0.65 and 1.00 s at slow_cold temp=0 vdd=0.65 on. It is above 1 % in the last window at fast_hot temp=70 vdd=0.65, sf_hot temp=70 vdd=0.65, fs_cold temp=0 vdd=0.65 and fs_cold temp=70 vdd=0.65.
+
 <!-- end of results -->
 
-The run ends in SIGNOFF OPEN: every row that misses stands in signoff/pending with its figure and
-reason. Read with it:
+The run named in the table, of revision 3beed75, ends in SIGNOFF FAIL on one row: the ac bench found
+no DC solution at tt, 1.0 V, so source_bulk has no value there. Revision 4f80e59 holds the power-on
+tie bias's nodes at the rails once released, and the ac bench then finds a DC solution at all 16 of
+its points, with source_bulk 74.9 mV at worst (sf_hot, 1.0 V; ac bench, extracted core); no whole
+sign-off run has been made of 4f80e59. Every other row that misses stands in signoff/pending with its
+figure and reason. Read with it:
 
 - The corners sf_hot and fs_cold joined the locked limits, and the front end misses several rows
   at fs_cold: the servo's correction pair sits in triode at fs, 0.65 V and loads the first
   stage's outputs, so the gain falls to about 37.4 dB, f_low to 0.017 Hz, THD rises above 1 %
-  at 0 C and to about 10 % at 70 C, and after power-up OUT stays 68 mV from mid-rail at 70 C
-  (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.21 %
-  (doc/notes/thd_low_supply_hot.rst). The servo's margin misses at fast_hot and its crossing
+  at 0 C and to about 13 % at 70 C, and after power-up OUT stays 75 mV from mid-rail at 70 C
+  (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.01 %
+  (doc/notes/thd_low_supply_hot.rst), and at fast_hot, 0.65 V, 70 C 1.05 %, where the power-on
+  tie of a few MOhm read 0.97 % (doc/notes/power_on_loop.rst).
+- The power-on pulse makes the OTA a feedback amplifier of its own; its loop keeps at least
+  62.7 degrees at every corner and on mismatch samples (rows power_on_phase_margin and
+  power_on_phase_margin_mismatch), and the powerup bench steps 5 us or less through the pulse. The servo's margin misses at fast_hot and its crossing
   is out of reach (doc/notes/servo_margin_drawn_junctions.rst, doc/notes/servo_crossing.rst).
 - The noise bench counts the input wells' diodes once; ngspice already gives them shot noise
   (doc/notes/noise_diode_shot.rst).
@@ -132,7 +181,9 @@ reason. Read with it:
   input bias path returns it.
 - The simulations of one CI run were cut to fit two cores: the stack junction's sweep has a deck
   of its own, and the tone and mismatch records take longer steps with the same figures
-  (doc/notes/bench_cpu_time.rst).
+  (doc/notes/bench_cpu_time.rst). The powerup bench's steps of 5 us or less through the pulse
+  have since put a sign-off run back over the 3 CPU-hours of a CI run on two cores (pending
+  ci_cpu_time).
 
 The core's own configuration, signoff/ember_ota_core.toml, passes DRC, LVS and its row core_gain
 on the extracted core at its three corners (`signoff run signoff/ember_ota_core.toml`, in the
@@ -184,23 +235,29 @@ configuration signoff/ember_bridge.toml adds the benches and the project's own r
 | f_low_min | ac.f_low_hz | at least 0.05 Hz | recovery from overload at 0 C |
 | output_dc | ac.out_dc_mv | within 60 mV | OUT's DC against VDD/2 with the servo settled |
 | stack_junction | ac.stack_vref_pa | at most 10 pA | current from the INN stack into VREF with OUT swept from rail to rail |
+| power_on_phase_margin | loop_por.por_pm_deg | at least 55 deg | the OTA's own loop while the power-on pulse holds the ties, broken at OUT, with the 2 pF load |
+| power_on_phase_margin_mismatch | loop_por.por_pm_deg | at least 55 deg | the same on each of ten fixed-seed mismatch samples at tt and fast_hot |
 | power_on_settling | powerup.settle_s | at most 3 s | time after a 1 ms ramp from which OUT stays within 60 mV of VDD/2 to the end of a 600 s record, bridge offset -10 and +10 mV, 0 and 70 C |
+| power_on_settling_tt | powerup.settle_s | at most 3 s | the same at tt's own 27 C |
 | recover (stretch) | recover.recover_s | at most 3 s | time to return within 60 mV after a 2 mV or 20 mV bridge step held 0.3 s |
 | model_gain | model.gain_db | 39 to 41 dB | the model's 20 Hz gain from its block simulations |
 | model_phase_margin | model.pm_deg | at least 55 deg | the model's main loop margin from the core's open-loop gain |
 | model_yield, model_yield_hot (stretch) | model.yield | at least 0.9 | the model's 1000-draw yield at slow_cold, 0 C and 70 C |
 
-The powerup post fails a record that ends early and any of 21 saved nodes (every loop's state
-and every teraohm node) more than 0.1 V outside the rails. The main loop bench breaks OUT with
+The powerup post fails a record that ends early, any of 23 saved nodes (every loop's state
+and every teraohm node) more than 0.1 V outside the rails, and a record with any step longer than
+5 us from the ramp's end to the power-on pulse's release, so that a loop ringing while the pulse
+lasts is not stepped over; it prints release_ms, the release. The main loop bench breaks OUT with
 the feedback network, the load and the servo's sense input on the far side, and reads the phase
 from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv, the servo
 state's DC against its midpoint, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
 resistance from the bias devices' conductance.
 
-Three planted faults are patches applied to a copy of the project, the two circuit faults each
-aimed at a transistor row and at a row of the model. The circuit faults change the core's
-schematic and its layout script alike, so the copy's drawn core still matches and its extraction
-is what the benches and the model's blocks simulate.
+Four planted faults are patches applied to a copy of the project; the two faults of the core are
+each aimed at a transistor row and at a row of the model. Those two change the core's schematic
+and its layout script alike, so the copy's drawn core still matches and its extraction is what the
+benches and the model's blocks simulate. power_on_follower changes the feedback network, a
+schematic block.
 
 | Fault | Patch | Slip | Aimed at |
 |---|---|---|---|
@@ -209,6 +266,7 @@ is what the benches and the model's blocks simulate.
 | miller_node | tests/faults/miller_node.patch | Cc returned to D1, the mirror's diode node | spec:phase_margin |
 | miller_node_model | the same | the same | spec:model_phase_margin |
 | merged_wells | tests/faults/merged_wells.patch | the upper INN and INP well islands drawn touching | lvs of ember_ota_core |
+| power_on_follower | tests/faults/power_on_follower.patch | the power-on tie from OUT a plain switch with its gate on POR | spec:power_on_phase_margin |
 
 With Cc on D1 the main loop gain's phase leads by about 94 degrees at its crossing, the loop post
 refuses to call that a margin, and signoff does not count a row with no value as caught, so
