@@ -125,10 +125,10 @@ xtn3 TM PORB VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 p
 xtp1 INP POR VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 as=0.49 ad=0.49 ps=3.94 pd=3.94
 
 * TM to OUT while the pulse lasts, a tie of about 10 GOhm near balance: an nfet and a pfet whose
-* gates sit one replica VGS from VREF, so that there each passes its replica's 1 pA whatever the
-* corner, VT / 2 pA in all. Its zero with Cf then lies near 60 Hz, under the 170 to 380 Hz
-* crossing of the OTA with Cin and Cf as its feedback, so the power-on loop crosses where Cf alone
-* feeds back, as the main loop does. A switch of a few MOhm here (gate at VDD) left a pole with
+* gates sit one replica VGS from VREF, so that there each passes about its replica's 1 pA,
+* VT / 2 pA in all (at fast_hot the pfet's own leakage sets it). Its zero with Cf lies under the
+* 170 to 380 Hz crossing of the OTA with Cin and Cf as its feedback, so the power-on loop crosses
+* where Cf alone feeds back, as the main loop does. A few-MOhm switch here (gate at VDD) left a pole with
 * Cin inside the crossing of a unity follower, and the loop oscillated at 3.8 kHz
 * (doc/notes/power_on_loop.rst). Away from balance the device whose source is on OUT's side
 * turns on exponentially, so INN follows VREF's rise while OUT sits near a rail
@@ -155,8 +155,8 @@ cw3 OUT VSS 10f
 .subckt ember_fb_tiebias VDD VSS VREF PBIAS POR PORB TGN TGP GL1
 * gate drives of the power-on tie between TM and OUT: while the pulse lasts, replicas of the tie
 * devices with their sources on VREF each carry about 1 pA from the PBIAS unit, and a replica of
-* the limiting nfet about 0.14 nA; once released every gate is pulled to its off rail and the
-* chain carries nothing
+* the limiting nfet about 0.14 nA; once released every gate is pulled to its off rail and every
+* mirror is off, while the chain from PBIAS still takes 1.4 nA into TA
 * the chain runs whether or not the pulse lasts, so that none of its nodes sits between off
 * devices once released, where the DC solution fell to ngspice's transient operating point; PORB
 * pulls TA down at the release, which turns off every mirror below it and takes the chain's
@@ -226,8 +226,8 @@ xcp RC TB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=
 * the pfet replica's 1 pA is pulled out through a unit diode and its mirror
 xcd RC RC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcm TGP RC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* replicas of the tie devices, sources on VREF, gates on their drains. Once released the chain
-* is off and TGN and TGP sit at the off rails, where neither replica conducts
+* replicas of the tie devices, sources on VREF, gates on their drains. Once released the mirrors
+* are off and TGN and TGP sit at the off rails, where neither replica conducts
 xrn TGN TGN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrp TGP TGP VREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * the limiter's 0.14 nA: one TA unit into a pfet diode and its mirror; the replica puts its
