@@ -27,6 +27,11 @@ echo "vg_mv = $&vg_mv"
 echo "vin_dc_mv = $&vin_dc_mv"
 echo "out_dc_mv = $&out_dc_mv"
 
+* VREF against VDD/2: the reference's own offset and the drop of any leakage into VREF, about
+* 50 MOhm at 70 C (doc/notes/vref_leakage.rst)
+let vref_mv = 1000*(v(vref) - v(vdd)/2)
+echo "vref_mv = $&vref_mv"
+
 * largest DC drop along each feedback stack, against the straight line between its ends
 let sag_p = 0
 let sag_n = 0

@@ -4,7 +4,7 @@ Design review
 The design was reviewed before it was built, by reading and hand calculation, and a second reading added
 cases I1 to I3. When the DC path was rebuilt, a reading of its new design added D1 to D4, and P1 to
 P6 are the faults that simulation of the first cut found in its DC path, P7 one that a
-power-up bench resolving the power-on pulse found later. Each finding below has
+power-up bench resolving the power-on pulse found later, P8 one that P7's fix brought. Each finding below has
 its failing case, its severity, the fix taken and the test or run that covers it. "Pending" means
 that the covering row runs and prints its figure but is not met yet, and stands in
 signoff/pending. L1 to L3 came with the drawn core, X1, X2 and X4 from the crossing runs
@@ -201,6 +201,12 @@ other blocks as schematics, unless the entry says otherwise.
      - A current-limited, replica-biased tie of about 10 GOhm from OUT.
      - rows power_on_phase_margin (also on mismatch samples) and power_on_settling_tt; fault
        power_on_follower.
+   * - P8
+     - Released at 0.65 V, 70 C, tie-bias replicas leak into VREF (sf 7.1 mV low, fs 10.7 mV
+       high); fast_hot THD 1.05 %.
+     - risks THD
+     - Not mended: the mend worsened two listed misses (doc/notes/vref_leakage.rst).
+     - row thd_fast_hot (pending); vref_mv.
    * - L1
      - Drawn core, every corner: dummy devices with source and drain on S made Magic put the whole
        S net's junction on one dummy in an INP well; INP took about 104 fA more than INN at tt

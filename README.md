@@ -164,8 +164,10 @@ figure and reason. Read with it:
   stage's outputs, so the gain falls to about 37.4 dB, f_low to 0.017 Hz, THD rises above 1 %
   at 0 C and to about 13 % at 70 C, and after power-up OUT stays 75 mV from mid-rail at 70 C
   (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.01 %
-  (doc/notes/thd_low_supply_hot.rst), and at fast_hot, 0.65 V, 70 C 1.05 %, where the power-on
-  tie of a few MOhm read 0.97 % (doc/notes/power_on_loop.rst).
+  (doc/notes/thd_low_supply_hot.rst), and at fast_hot, 0.65 V, 70 C 1.05 % (row thd_fast_hot):
+  once released, the power-on tie bias's replicas leak into VREF and move it by up to 11 mV at
+  70 C. A mend of that leakage was left out, because it worsened THD at sf_hot and fs_cold, 70 C
+  (doc/notes/vref_leakage.rst).
 - The power-on pulse makes the OTA a feedback amplifier of its own; its loop keeps at least
   62.7 degrees at every corner and on mismatch samples (rows power_on_phase_margin and
   power_on_phase_margin_mismatch), and the powerup bench steps 5 us or less through the pulse. The servo's margin misses at fast_hot and its crossing
@@ -239,6 +241,7 @@ configuration signoff/ember_bridge.toml adds the benches and the project's own r
 | power_on_phase_margin_mismatch | loop_por.por_pm_deg | at least 55 deg | the same on each of ten fixed-seed mismatch samples at tt and fast_hot |
 | power_on_settling | powerup.settle_s | at most 3 s | time after a 1 ms ramp from which OUT stays within 60 mV of VDD/2 to the end of a 600 s record, bridge offset -10 and +10 mV, 0 and 70 C |
 | power_on_settling_tt | powerup.settle_s | at most 3 s | the same at tt's own 27 C |
+| thd_fast_hot | tran.thd_pct | at most 1 % | the row thd's point at fast_hot, 0.65 V, 70 C, apart from the row thd's pending entry |
 | recover (stretch) | recover.recover_s | at most 3 s | time to return within 60 mV after a 2 mV or 20 mV bridge step held 0.3 s |
 | model_gain | model.gain_db | 39 to 41 dB | the model's 20 Hz gain from its block simulations |
 | model_phase_margin | model.pm_deg | at least 55 deg | the model's main loop margin from the core's open-loop gain |
@@ -250,7 +253,7 @@ and every teraohm node) more than 0.1 V outside the rails, and a record with any
 lasts is not stepped over; it prints release_ms, the release. The main loop bench breaks OUT with
 the feedback network, the load and the servo's sense input on the far side, and reads the phase
 from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv, the servo
-state's DC against its midpoint, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
+state's DC against its midpoint, vref_mv, VREF against VDD/2, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
 resistance from the bias devices' conductance.
 
 Four planted faults are patches applied to a copy of the project; the two faults of the core are
