@@ -46,3 +46,8 @@ Power-up records resolved through the pulse
    (6), recover 627 s (10), and every other bench under 400 s. That is over the 3 CPU-hours that
    one CI run on two cores allows, and this change does not bring it back under; signoff/pending
    lists it.
+
+   In the sign-off run of revision f5e387d, eight runs at once, the run folders' times (each
+   log's last write against its deck's) add up to about 15,600 s without the model bench:
+   powerup 6,351 s, mismatch 4,234 s, tran 3,029 s, recover 457 s and every other bench under
+   350 s. The whole CI run took 54 min on eight cores.

@@ -3,7 +3,8 @@ VREF moved by the power-on tie bias
 
 Failure
    THD at fast_hot's process and passives, 0.65 V, 70 C reads 1.05 % in the sign-off run of
-   3beed75 and 1.046 % on d8efb86 (tran bench, extracted core), against at most 1 %. With the
+   3beed75 and 1.046 % in that of f5e387d, whose circuit is d8efb86's (tran bench, extracted
+   core), against at most 1 %. With the
    power-on tie of a few MOhm (f79498e) the same bench reads 0.970 %. The row thd is pending for
    other corners, so this point now has a row of its own, thd_fast_hot.
 
@@ -59,7 +60,8 @@ Attempt 1, left out
      points at 0 C moved by under 0.003 %.
 
    Left out because it worsens two listed misses of the row thd by over a tenth: sf_hot, 70 C
-   from the listed 1.01 % to 1.20 %, and fs_cold, 70 C from 12.72 % to 18.0 %.
+   from 1.01 % (listed from the sign-off run of 3beed75; 1.016 % on d8efb86) to 1.20 %, and
+   fs_cold, 70 C from 12.72 % (12.67 %) to 18.0 %.
 
 Analysis
    sf_hot's 1.01 % was made by the leak itself. On f79498e, whose VREF sits within 0.21 mV of

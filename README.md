@@ -118,63 +118,60 @@ it. Rows whose figure comes from the model are tagged model.
 
 | Row | Limit | Worst | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| 20 Hz tone gain, bridge to ADC load, transient, typical (function_tt) | at least 39, at most 41 dB | 40.533 dB | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| 20 Hz tone gain, bridge to ADC load, transient (function) | at least 39, at most 41 dB | 37.583 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Midband gain at 20 Hz (gain) | at least 39, at most 41 dB | 37.383 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Lower -3 dB corner (f_low) | at most 0.3 Hz | 0.19934 Hz | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Upper -3 dB corner (f_high) | at least 150 Hz | 228.08 Hz | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Input pair common source above the input common mode, at either end of the supply range (source_bulk) | at most 100 mV |  |  | no value | not measured | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Input-referred noise, 0.5 to 150 Hz (noise) | at most 50 uV | 19.451 uV | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| THD at 300 mV peak-to-peak out, 20 Hz, 0.65 V (thd) | at most 1 % | 12.725 % | fs_cold temp=70 vdd=0.65 | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Loop phase margin with the 2 pF ADC load (phase_margin) | at least 55 deg | 92.027 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Bias current at 90% after a 1 ms supply ramp (startup) | at most 20 ms | 1.0073 ms | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Samples with gain within 1 dB and output DC within 60 mV of mid-rail (yield) | at least 0.9 | 0.925 | slow_cold temp=0, mean of 40 samples | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Supply current, bridge excluded (supply_current) | at most 200 nA | 120.43 nA | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Model integrated noise against the transistors (model_noise) | at most 15 % | 5.03 % | fs_cold | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Midband gain at 0.55 V, slow corner, 0 C (low_supply) | at least 39, at most 41 dB | 36.676 dB | slow_cold vdd=0.55 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Phase margin of the replica gate loop, broken at VG (replica_phase_margin) | at least 55 deg | 64.86 deg | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Phase margin of the output DC servo loop, broken at its sense input (servo_phase_margin) | at least 45 deg | 41.413 deg | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Unity-gain frequency of the output DC servo loop (servo_crossing) | at least 0.09, at most 0.15 Hz | 0.30968 Hz | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Lower -3 dB corner no lower than 0.05 Hz, so that recovery from overload holds at 0 C (f_low_min) | at least 0.05 Hz | 0.017028 Hz | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| OUT's DC against VDD/2 with the servo settled (output_dc) | at least -60, at most 60 mV | 6.6985 mV | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Current from the INN stack into VREF with OUT at either rail (stack_junction) | at most 10 pA | 0.12746 pA | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Phase margin of the OTA's own loop while the power-on pulse holds the ties, with the 2 pF ADC load (power_on_phase_margin) | at least 55 deg | 66.383 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Phase margin of the power-on loop on each of ten mismatch samples (power_on_phase_margin_mismatch) | at least 55 deg | 62.668 deg | fast_hot sample 5 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Time after a 1 ms supply ramp from which OUT stays within 60 mV of VDD/2 to 600 s (power_on_settling) | at most 3 s |  |  | no value | not measured | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| power_on_settling at the typical corner's own 27 C (power_on_settling_tt) | at most 3 s | 0.021145 s | tt offset=-0.01 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Time after a differential bridge step held for 0.3 s until OUT is back within 60 mV (recover) | at most 3 s | 3.5238 s | sf_hot step=0.02 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Midband gain at 20 Hz from the model's block simulations (model_gain) | at least 39, at most 41 dB | 37.283 dB | fs_cold | model | missed on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Main loop phase margin from the model's two-pole fit of the core's open-loop gain (model_phase_margin) | at least 55 deg | 92.229 deg | fast_hot | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 0 C (model_yield) | at least 0.9 | 0.863 | slow_cold | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
-| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 70 C (model_yield_hot) | at least 0.9 | 0.894 | slow_cold temp=70 | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision 3beed75 |
+| 20 Hz tone gain, bridge to ADC load, transient, typical (function_tt) | at least 39, at most 41 dB | 40.533 dB | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| 20 Hz tone gain, bridge to ADC load, transient (function) | at least 39, at most 41 dB | 37.583 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Midband gain at 20 Hz (gain) | at least 39, at most 41 dB | 37.39 dB | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Lower -3 dB corner (f_low) | at most 0.3 Hz | 0.19936 Hz | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Upper -3 dB corner (f_high) | at least 150 Hz | 228.07 Hz | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Input pair common source above the input common mode, at either end of the supply range (source_bulk) | at most 100 mV | 74.894 mV | sf_hot vdd=1.0 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Input-referred noise, 0.5 to 150 Hz (noise) | at most 50 uV | 19.451 uV | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| THD at 300 mV peak-to-peak out, 20 Hz, 0.65 V (thd) | at most 1 % | 12.665 % | fs_cold temp=70 vdd=0.65 | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Loop phase margin with the 2 pF ADC load (phase_margin) | at least 55 deg | 92.027 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Bias current at 90% after a 1 ms supply ramp (startup) | at most 20 ms | 1.0072 ms | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Samples with gain within 1 dB and output DC within 60 mV of mid-rail (yield) | at least 0.9 | 0.925 | slow_cold temp=70, mean of 40 samples | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Supply current, bridge excluded (supply_current) | at most 200 nA | 120.18 nA | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Model integrated noise against the transistors (model_noise) | at most 15 % | 5.1086 % | fs_cold | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Midband gain at 0.55 V, slow corner, 0 C (low_supply) | at least 39, at most 41 dB | 36.68 dB | slow_cold vdd=0.55 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Phase margin of the replica gate loop, broken at VG (replica_phase_margin) | at least 55 deg | 64.86 deg | tt | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Phase margin of the output DC servo loop, broken at its sense input (servo_phase_margin) | at least 45 deg | 41.414 deg | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Unity-gain frequency of the output DC servo loop (servo_crossing) | at least 0.09, at most 0.15 Hz | 0.30967 Hz | fast_hot | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Lower -3 dB corner no lower than 0.05 Hz, so that recovery from overload holds at 0 C (f_low_min) | at least 0.05 Hz | 0.01722 Hz | fs_cold | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| OUT's DC against VDD/2 with the servo settled (output_dc) | at least -60, at most 60 mV | 6.3833 mV | slow_cold | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Current from the INN stack into VREF with OUT at either rail (stack_junction) | at most 10 pA | 0.12745 pA | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Phase margin of the OTA's own loop while the power-on pulse holds the ties, with the 2 pF ADC load (power_on_phase_margin) | at least 55 deg | 66.386 deg | fast_hot | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Phase margin of the power-on loop on each of ten mismatch samples (power_on_phase_margin_mismatch) | at least 55 deg | 62.557 deg | fast_hot sample 5 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Time after a 1 ms supply ramp from which OUT stays within 60 mV of VDD/2 to 600 s (power_on_settling) | at most 3 s |  |  | no value | not measured | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| power_on_settling at the typical corner's own 27 C (power_on_settling_tt) | at most 3 s | 0.021143 s | tt offset=-0.01 | extracted | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| THD at 300 mV peak-to-peak out, 20 Hz, at fast_hot's process and passives, 0.65 V and 70 C (thd_fast_hot) | at most 1 % | 1.0461 % | fast_hot temp=70 vdd=0.65 | extracted | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Time after a differential bridge step held for 0.3 s until OUT is back within 60 mV (recover) | at most 3 s | 3.5186 s | sf_hot step=0.02 | extracted | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Midband gain at 20 Hz from the model's block simulations (model_gain) | at least 39, at most 41 dB | 37.283 dB | fs_cold | model | missed on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Main loop phase margin from the model's two-pole fit of the core's open-loop gain (model_phase_margin) | at least 55 deg | 92.229 deg | fast_hot | model | met on the schematic | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 0 C (model_yield) | at least 0.9 | 0.863 | slow_cold | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision f5e387d |
+| Yield from the model's 1000 draws on the block simulations' mismatch spreads, 70 C (model_yield_hot) | at least 0.9 | 0.894 | slow_cold temp=70 | model | missed on the schematic (stretch) | signoff run signoff/ember_bridge.toml, revision f5e387d |
 
 THD is read over the last four periods of a 10 s record of a steady 20 Hz tone that starts at 0.2 s, a fixed 3 mV peak to peak at the bridge, once the servo has settled the DC shift that the tone's swing brings at its sense pair. In that record OUT swings, peak to peak: tt temp=0 vdd=0.65, 295 mV; tt temp=70 vdd=0.65, 305 mV; slow_cold temp=0 vdd=0.65, 281 mV; slow_cold temp=70 vdd=0.65, 303 mV; fast_hot temp=0 vdd=0.65, 304 mV; fast_hot temp=70 vdd=0.65, 299 mV; sf_hot temp=0 vdd=0.65, 308 mV; sf_hot temp=70 vdd=0.65, 297 mV; fs_cold temp=0 vdd=0.65, 227 mV; fs_cold temp=70 vdd=0.65, 185 mV. That is short of 300 mV at tt temp=0 vdd=0.65, slow_cold temp=0 vdd=0.65, fast_hot temp=70 vdd=0.65, sf_hot temp=70 vdd=0.65, fs_cold temp=0 vdd=0.65 and fs_cold temp=70 vdd=0.65, where the fixed tone meets less than 40 dB of gain. Read over 4 periods that end every 0.25 s to the record's end, THD stays above 1 % for a while after the tone begins: it is at or under 1 % only from 2.00 s at slow_cold temp=70 vdd=0.65, 1.25 s at sf_hot temp=0 vdd=0.65, 1.00 s at tt temp=70 vdd=0.65 and 1.00 s at slow_cold temp=0 vdd=0.65 on. It is above 1 % in the last window at fast_hot temp=70 vdd=0.65, sf_hot temp=70 vdd=0.65, fs_cold temp=0 vdd=0.65 and fs_cold temp=70 vdd=0.65.
 
 <!-- end of results -->
 
-The run named in the table, of revision 3beed75, ends in SIGNOFF FAIL on one row: the ac bench found
-no DC solution at tt, 1.0 V, so source_bulk has no value there. Revision 4f80e59 holds the power-on
-tie bias's nodes at the rails once released, and the ac bench then finds a DC solution at all 16 of
-its points, with source_bulk 74.9 mV at worst (sf_hot, 1.0 V; ac bench, extracted core); no whole
-sign-off run has been made of 4f80e59. Every other row that misses stands in signoff/pending with its
-figure and reason. Read with it:
+The run named in the table, of revision f5e387d, ends in SIGNOFF OPEN: every row that misses stands
+in signoff/pending with its figure and reason. Read with it:
 
 - The corners sf_hot and fs_cold joined the locked limits, and the front end misses several rows
   at fs_cold: the servo's correction pair sits in triode at fs, 0.65 V and loads the first
   stage's outputs, so the gain falls to about 37.4 dB, f_low to 0.017 Hz, THD rises above 1 %
   at 0 C and to about 13 % at 70 C, and after power-up OUT stays 75 mV from mid-rail at 70 C
-  (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.01 %
+  (doc/notes/correction_pair_skew.rst). At sf_hot THD at 70 C is 1.02 %
   (doc/notes/thd_low_supply_hot.rst), and at fast_hot, 0.65 V, 70 C 1.05 % (row thd_fast_hot):
   once released, the power-on tie bias's replicas leak into VREF and move it by up to 11 mV at
   70 C. A mend of that leakage was left out, because it worsened THD at sf_hot and fs_cold, 70 C
   (doc/notes/vref_leakage.rst).
 - The power-on pulse makes the OTA a feedback amplifier of its own; its loop keeps at least
-  62.7 degrees at every corner and on mismatch samples (rows power_on_phase_margin and
+  62.5 degrees at every corner and on mismatch samples (rows power_on_phase_margin and
   power_on_phase_margin_mismatch), and the powerup bench steps 5 us or less through the pulse. The servo's margin misses at fast_hot and its crossing
   is out of reach (doc/notes/servo_margin_drawn_junctions.rst, doc/notes/servo_crossing.rst).
 - The noise bench counts the input wells' diodes once; ngspice already gives them shot noise
   (doc/notes/noise_diode_shot.rst).
-- The model's noise lies within 5 % of the noise bench's at every corner, its gain within 0.1 dB
+- The model's noise lies within 5.2 % of the noise bench's at every corner, its gain within 0.1 dB
   of the ac bench's, its upper corner and phase margin within a few percent of the transistors'
   (doc/datasheet.md). Its yield estimate (stretch rows) reads lower than the 40 transistor
   samples, because its normal draws of the servo's state have longer tails than the samples.
