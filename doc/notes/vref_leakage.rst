@@ -4,9 +4,9 @@ VREF moved by the power-on tie bias
 Failure
    THD at fast_hot's process and passives, 0.65 V, 70 C reads 1.05 % in the sign-off run of
    3beed75 and 1.046 % in that of f5e387d, whose circuit is d8efb86's (tran bench, extracted
-   core), against at most 1 %. With the
-   power-on tie of a few MOhm (f79498e) the same bench reads 0.970 %. The row thd is pending for
-   other corners, so this point now has a row of its own, thd_fast_hot.
+   core), against at most 1 %. With the power-on tie of a few MOhm (f79498e) the same bench reads
+   0.970 %. The row thd is pending for other corners, so this point now has a row of its own,
+   thd_fast_hot.
 
 Cause
    Once the pulse is released, the replicas of the tie bias (ember_fb_tiebias) keep their sources
@@ -31,7 +31,8 @@ Attempt 1, left out
    well its VGS is VREF with body effect, it conducted 0.23 nS at sf, 0 C (device deck, W/L = 1),
    R sat 30 mV under VREF, the limiter was starved, and at sf_hot, 0 C OUT stayed within 70 mV
    of VDD to the end of the 10 s record (THD 29 %); in a well on VREF it would conduct 3.4 nS
-   there but leak 5 pA from VREF at fs, 70 C. The devices of ember_fb_tiebias that attempt 1 changed or added:
+   there but leak 5 pA from VREF at fs, 70 C. The devices of ember_fb_tiebias that attempt 1
+   changed or added:
 
    .. code-block:: spice
 

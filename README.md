@@ -250,8 +250,8 @@ and every teraohm node) more than 0.1 V outside the rails, and a record with any
 lasts is not stepped over; it prints release_ms, the release. The main loop bench breaks OUT with
 the feedback network, the load and the servo's sense input on the far side, and reads the phase
 from 20 Hz (doc/notes/loop_benches.rst). The ac bench also prints servo_state_mv, the servo
-state's DC against its midpoint, vref_mv, VREF against VDD/2, vin_dc_mv, the stacks' largest sag and rb_gohm, the input bias
-resistance from the bias devices' conductance.
+state's DC against its midpoint, vref_mv, VREF against VDD/2, vin_dc_mv, the stacks' largest sag
+and rb_gohm, the input bias resistance from the bias devices' conductance.
 
 Four planted faults are patches applied to a copy of the project; the two faults of the core are
 each aimed at a transistor row and at a row of the model. Those two change the core's schematic
